@@ -1,0 +1,54 @@
+# Siewake build
+
+export TMPDIR := /tmp
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_PORTS := clk pd hg en en_b byp mode mode_b
+
+.DELETE_ON_ERROR:
+.PHONY: all ctrl venv tables test tt signoff
+
+all: venv ctrl
+
+# Sequencer
+ctrl: build/ctrl/lna_ctrl.spice
+
+build/ctrl/lna_ctrl.json: rtl/lna_ctrl.sv rtl/lna_ctrl.ys
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/yosys.log rtl/lna_ctrl.ys
+
+build/ctrl/lna_ctrl.spice: build/ctrl/lna_ctrl.json rtl/to_spice.py
+	$(PYTHON) rtl/to_spice.py $< $(CELL_SPICE) $@ --top lna_ctrl --ports $(CTRL_PORTS) \
+		--origin "make ctrl from rtl/lna_ctrl.sv"
+
+# Python environment for the post scripts, the sizing tables and the tests
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q --upgrade pip
+	$(VENV_PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# gm/ID tables of the kit's nfets at tt
+tables: venv
+	$(VENV_PYTHON) sizing/gmid.py --out sizing/tables
+
+# measurement tests
+test: venv ctrl
+	$(VENV)/bin/pytest -q tests
+
+# figures at the typical corner, every bench
+BENCHES := sp_hg sp_lp supply wake_hg wake_lp
+
+tt: venv ctrl
+	for bench in $(BENCHES); do signoff sim signoff/siewake.toml $$bench --corner tt || exit 1; done
+
+# the whole sign-off, as CI runs it
+signoff: venv ctrl
+	signoff run signoff/siewake.toml

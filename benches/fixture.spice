@@ -1,0 +1,18 @@
+* fixture: bench drivers and reference current, outside the IP
+
+* logic input driver
+* A kit buffer on the bench supply gives the pin a real edge and source impedance.
+.subckt bench_drive in out vbench vss
+Xbuf in vss vss vbench vbench out sky130_fd_sc_hd__buf_2
+.ends bench_drive
+
+* reference current source
+* A pfet mirror on its own supply gives iref a real compliance, and its current
+* stops when the IP opens its iref switch.
+.subckt bench_iref out vsup vss
+Iset diode vss 50u
+XMdiode diode diode vsup vsup sky130_fd_pr__pfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMout out diode vsup vsup sky130_fd_pr__pfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends bench_iref

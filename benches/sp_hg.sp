@@ -1,0 +1,4 @@
+sp_hg: S-parameters, stability and noise, high-gain mode
+.param mode_level={vdd}
+.include benches/sp_common.spice
+.end

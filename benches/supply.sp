@@ -1,0 +1,73 @@
+supply: power in both modes and power-down current with the clock running
+
+.include benches/fixture.spice
+.include ip/siewake.spice
+
+* supplies
+Vdd vdd 0 {vdd}
+Vddb vddb 0 {vdd}
+Vbench vbench 0 {vdd}
+Vref vref 0 {vdd}
+
+* sequence
+* Starts in power-down so that the sequencer's registers are defined.
+* 0.2 us wake in low-power mode, 1.7 us high-gain, 3.2 us power-down with hg high,
+* 25.2 us hg low while still in power-down.
+Vpd pd_in 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0 3.2u 0 3.2001u {vdd})
+Vhg hg_in 0 pwl(0 0 1.7u 0 1.7001u {vdd} 25.2u {vdd} 25.2001u 0)
+Vclk clk_in 0 pulse(0 {vdd} 5n 1n 1n 14.62n 31.25n)
+Xdrive_pd pd_in pd vbench 0 bench_drive
+Xdrive_hg hg_in hg vbench 0 bench_drive
+Xdrive_clk clk_in clk vbench 0 bench_drive
+
+* reference, metered at the pin
+Xiref iref_src vref 0 bench_iref
+Viref iref_src iref 0
+
+* ports
+Rs rfin 0 50
+Rl rfout 0 50
+
+Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
+
+.control
+save i(vdd) i(vddb) i(viref) v(iref) v(vdd)
+tran 5n 37.2u
+
+* awake, buffer excluded, reference input included
+let p_ip = -i(vdd)*v(vdd) + i(viref)*v(iref)
+meas tran p_lp avg p_ip from=1.2u to=1.7u
+meas tran p_hg avg p_ip from=2.7u to=3.2u
+
+* power-down, buffer and reference input included
+let i_pd = -i(vdd) - i(vddb) + i(viref)
+meas tran ipd_hg_first avg i_pd from=23.2u to=24.2u
+meas tran ipd_hg_last avg i_pd from=24.2u to=25.2u
+meas tran ipd_lp_first avg i_pd from=35.2u to=36.2u
+meas tran ipd_lp_last avg i_pd from=36.2u to=37.2u
+
+let ipd_hg = (ipd_hg_first + ipd_hg_last)/2
+let ipd_lp = (ipd_lp_first + ipd_lp_last)/2
+let slope_hg = (ipd_hg_last - ipd_hg_first)/1u
+let slope_lp = (ipd_lp_last - ipd_lp_first)/1u
+if ipd_hg > ipd_lp
+  let ipd = ipd_hg
+  let slope = slope_hg
+else
+  let ipd = ipd_lp
+  let slope = slope_lp
+end
+let ipd_ua = ipd*1e6
+let ipd_hg_ua = ipd_hg*1e6
+let ipd_lp_ua = ipd_lp*1e6
+let ipd_slope_na_per_us = slope*1e9*1e-6
+let power_hg_mw = p_hg*1e3
+let power_lp_mw = p_lp*1e3
+echo "power_hg_mw = $&power_hg_mw"
+echo "power_lp_mw = $&power_lp_mw"
+echo "ipd_ua = $&ipd_ua"
+echo "ipd_hg_ua = $&ipd_hg_ua"
+echo "ipd_lp_ua = $&ipd_lp_ua"
+echo "ipd_slope_na_per_us = $&ipd_slope_na_per_us"
+.endc
+.end

@@ -1,0 +1,4 @@
+wake_hg: wake-up and tone gain of the whole circuit, high-gain mode
+.param mode_level={vdd}
+.include benches/wake_common.spice
+.end

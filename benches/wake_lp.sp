@@ -1,0 +1,4 @@
+wake_lp: wake-up and tone gain of the whole circuit, low-power mode
+.param mode_level=0
+.include benches/wake_common.spice
+.end

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Figures of wake_hg and wake_lp from the files that the deck wrote in SIGNOFF_DIR."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from siewake import measure  # noqa: E402
+
+F_TONE = 2.44e9
+EMF = 6.3246e-3  # -40 dBm available from 50 ohm
+WINDOW = (650e-9, 800e-9)
+
+
+def falling_edge(t, v, level):
+    below = np.nonzero(v < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("pd never falls through vdd/2 after the start")
+    i = below[0]
+    return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # byp must be released for the final level
+    _, op = measure.read_wrdata(os.path.join(folder, "op.dat"), [("byp", False)])
+    byp = float(op["byp"][0])
+    if byp > 0.1 * vdd:
+        sys.exit(f"byp is at {byp:.3f} V in the AC run, not released")
+    _, final = measure.read_wrdata(os.path.join(folder, "final.dat"), [("out", True)])
+    final_gain = 2 * abs(final["out"][0])
+
+    t, wave = measure.read_wrdata(os.path.join(folder, "wake.dat"), [("out", False), ("pd", False)])
+    t_pd = falling_edge(t, wave["pd"], vdd / 2)
+    t_env, amplitude = measure.envelope(t, wave["out"], F_TONE)
+    gain = 2 * amplitude / EMF
+
+    wakeup = measure.settling_time(t_env, gain, final_gain, t_pd, band_db=1.0)
+    level, drift = measure.window_level(t_env, gain, *WINDOW)
+
+    print(f"wakeup_ns = {wakeup * 1e9:.2f}")
+    print(f"gain_db = {20 * math.log10(level):.4f}")
+    print(f"final_db = {20 * math.log10(final_gain):.4f}")
+    print(f"gap_db = {20 * math.log10(level / final_gain):.4f}")
+    print(f"drift_db = {drift:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,32 @@
+* lna_buffer: source follower into 50 ohm, off in power-down
+
+.subckt lna_buffer in out vbn en_b vddb vss
+
+* supply header, 90 mV at 5 mA
+* Not at minimum length: at ff, 85 C a 0.15 um pfet leaks microamps with the
+* full supply across it, where 0.25 um leaks under 1 nA.
+XMheader supply en_b vddb vddb sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=60
++ ad=43.5 as=44.95 pd=317.4 ps=327.98
+
+* follower, 200 um
+* gm/ID near 10 at 5 mA. About -6 dB into 50 ohm and 180 fF of input at tt.
+XMfollower supply in source vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
++ ad=29 as=30.45 pd=211.6 ps=222.18
+
+* power-down clamp of the follower's source
+* With the sink and the header off, the source and the output capacitor would
+* otherwise discharge through the sink's leakage for tens of microseconds.
+XMclamp source en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output coupling, 4.5 pF
+* Bottom plate on the follower's side, where its substrate load matters least.
+XCout out source sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
+
+* sink, 64 mirror units in one device
+* About 78 uA a unit at the follower's source voltage, 5 mA at tt in
+* high-gain mode, and a third of that in low-power mode, where the mirror
+* has three diode units.
+XMsink source vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=128
++ ad=46.4 as=47.125 pd=357.12 ps=362.7
+.ends lna_buffer

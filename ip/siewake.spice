@@ -1,0 +1,67 @@
+* siewake: top level with lumped coils, tank and estimated wire loads
+
+.include ip/lna_stage.spice
+.include ip/cf_bank.spice
+.include ip/bias_mirror.spice
+.include ip/lna_buffer.spice
+.include build/ctrl/lna_ctrl.spice
+
+* coils, Q = 10 at 2.44 GHz
+.param f_design=2.44e9
+.param lg=8.5n ls=1.5n ld=2n
+.param coil_q=10 two_pi=6.283185307
+
+* wiring inside each block, 1 until that block is drawn and extracted, then 0
+.param wire_stage=1 wire_bank=1 wire_mirror=1
+
+.subckt siewake rfin rfout iref pd hg clk vdd vddb vss
+
+* blocks
+Xstage rfin lgin gate source drain vbias en_b byp vdd vss lna_stage
+Xbank gate mode mode_b vss cf_bank
+Xmirror iref vbias vbn en en_b byp mode_b vss bias_mirror
+Xbuffer drain rfout vbn en_b vddb vss lna_buffer
+Xctrl clk pd hg en en_b byp mode mode_b vdd vss lna_ctrl
+
+* gate coil Lg
+* Resonates the gate capacitance with Cb near 2.44 GHz in high-gain mode.
+Lg lgin lg_mid {lg}
+Rlg lg_mid gate {two_pi*f_design*lg/coil_q}
+
+* source coil Ls
+* Sets g_m*Ls/C_gs near 300 ohm, which C_F divides down to the match.
+Ls source ls_mid {ls}
+Rls ls_mid vss {two_pi*f_design*ls/coil_q}
+
+* load coil Ld
+Ld vdd ld_mid {ld}
+Rld ld_mid drain {two_pi*f_design*ld/coil_q}
+
+* tank capacitor, about 1.8 pF with the buffer's input
+* Bottom plate on vdd, which is AC ground.
+XCt drain vdd sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+
+* tank damping, about 400 ohm
+* Lowers the loaded Q to about 6, so the 11.5% MIM spread detunes the tank by
+* under 1 dB, and holds S21 near 17 dB, where the follower stays linear.
+XRd drain vdd vss sky130_fd_pr__res_high_po_5p73 l=5.77
+
+* wiring inside the blocks
+* Port nets of each block, and the MIM bottom plates that face the substrate
+* (2% of the MIM), which the kit's MIM model leaves out.
+Cw_rfin rfin vss {wire_stage*65f}
+Cw_gate gate vss {wire_stage*10f + wire_bank*8f}
+Cw_source source vss {wire_stage*15f}
+Cw_drain drain vss {wire_stage*15f}
+Cw_vcas_bias vbias vss {wire_mirror*10f + wire_stage*5f}
+Cw_vbn vbn vss {wire_mirror*15f}
+
+* wiring between blocks and to the coils, kept in every extracted run
+* The gate route joins Lg, lna_stage and cf_bank; no drawn block holds it.
+Cr_gate gate vss 25f
+Cr_lgin lgin vss 15f
+Cr_source source vss 15f
+Cr_drain drain vss 30f
+Cr_tank vdd vss 35f
+Cr_vbn vbn vss 20f
+.ends siewake

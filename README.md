@@ -1,0 +1,75 @@
+# Siewake
+
+Siewake is a duty-cycled 2.4 GHz low-noise amplifier, hard IP for the receiver of a SKY130 radio. A cascode stage with inductive source degeneration is matched to 50 ohm by a shunt MIM capacitor C_F from the input device's gate to ground, after "The Analysis of Input Power Matching for CMOS RF Low Noise Amplifier Design" (Choi, Oh, Jhon and Shin), Section II, Case B. C_F divides the stage's input resistance g_m*L_s/C_gs by about (1 + C_F/C_gs)^2, so a practical source coil gives the match. A two-step bank of switched MIM units adds C_F in high-gain mode, so the match holds when the bias drops in low-power mode. A current mirror with a bypassed Rf/Cf filter biases the stage, a source follower drives the 50 ohm load, and a small clocked sequencer wakes the amplifier from power-down in under 500 ns.
+
+## Block diagram
+
+```
+             vdd                                  vdd              vddb
+              |                                    |                 |
+rfin --Cb--Lg-+--gate--+                      Ld || Ct || Rd          |
+   (50 ohm)   |        |                           |                 |
+           cf_bank    M1 ==== M2 (cascode) ----- drain ---------- lna_buffer ---- rfout (50 ohm)
+         (mode, mode_b)|       |                                     |
+                      Ls      vcas (en_b)                          (en_b)
+                       |
+                      vss
+iref --> bias_mirror (ratio by mode_b, Rf/Cf low-pass, bypass by byp) --vbias--Rb--> gate
+clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, buffer
+```
+
+| Block | File | Contents |
+|---|---|---|
+| lna_stage | ip/lna_stage.spice | M1 (144 x 2.5 um nfet_01v8_lvt), cascode M2, fixed C_F, DC block Cb, Rb with its bypass, cascode-gate switch, decoupling and clamp |
+| cf_bank | ip/cf_bank.spice | two 50 fF MIM units, each switched to ground by an nfet whose drain is pulled to the inverted select when off |
+| bias_mirror | ip/bias_mirror.spice | iref switch, diode of M1's fingers with low-power units, Rf/Cf filter and its bypass, power-down clamps |
+| lna_buffer | ip/lna_buffer.spice | nfet source follower on vddb with a pfet header, current sink from the mirror, 4.5 pF output coupling |
+| lna_ctrl | rtl/lna_ctrl.sv | wake-up and mode sequencer, synthesised by `make ctrl` to sky130_fd_sc_hd cells in build/ctrl/lna_ctrl.spice |
+| siewake | ip/siewake.spice | top level: blocks, lumped coils (Q = 10 at 2.44 GHz), tank MIM and damping resistor, wire-load estimates |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rfin | input | RF input from a 50 ohm source, DC-blocked inside |
+| rfout | output | buffer output, AC-coupled, into a 50 ohm load |
+| iref | input | 50 uA reference current sunk into the mirror, opened in power-down |
+| pd | input | power-down, high is off, asynchronous |
+| hg | input | mode, high is high-gain, low is low-power |
+| clk | input | 32 MHz reference clock of the sequencer |
+| vdd | supply | stage, mirror, bank and logic, 1.62 to 1.98 V |
+| vddb | supply | buffer alone, so that power can exclude it |
+| vss | ground | one ground for RF, analog and logic |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine with the tools below. Each builds a Python environment in build/venv and synthesises the sequencer first.
+
+    make tt      # the main job: every bench at the typical corner
+    make test    # the tests: measurement code and the sequencer's sequences
+
+`make signoff` runs the whole sign-off as CI does, at every corner, and `.ci/run` is CI itself.
+
+The project needs these tools on the machine:
+
+- `signoff`, the project's sign-off command. It runs the benches at every corner and holds each figure to the specification. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+- ngspice 45, Yosys with read_slang built in, and Icarus Verilog.
+- The sky130A kit under `$PDK_ROOT`.
+- python3 with venv. numpy, scipy, scikit-rf and pytest come from PyPI. Every package that the specification names is served here. gdstk, named for the layout, is not used yet.
+
+## Where things are
+
+| Folder | Contents |
+|---|---|
+| ip/ | hand-written SPICE subcircuits, one block a file, and the top level |
+| rtl/ | the sequencer in SystemVerilog, its Yosys script and the netlister to SPICE |
+| benches/ | ngspice decks of the benches, their shared fixture and post scripts |
+| siewake/ | measurement code: S-parameters, mu, noise figure, envelope settling |
+| sizing/ | gm/ID tables of nfet_01v8 and nfet_01v8_lvt at tt, and their generator |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests, planted faults and test inputs |
+| doc/ | design review and design failures |
