@@ -23,10 +23,10 @@ XMclamp source en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * Bottom plate on the follower's side, where its substrate load matters least.
 XCout out source sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
 
-* sink, 64 mirror units in one device
-* About 78 uA a unit at the follower's source voltage, 5 mA at tt in
-* high-gain mode, and a third of that in low-power mode, where the mirror
-* has three diode units.
-XMsink source vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=128
-+ ad=46.4 as=47.125 pd=357.12 ps=362.7
+* sink, 80 mirror units in one device
+* About 62 uA a unit at the follower's source voltage: 5 mA at tt in
+* high-gain mode, and about a third of that in low-power mode, where the
+* mirror has four diode units.
+XMsink source vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=160
++ ad=58 as=58.725 pd=446.4 ps=451.98
 .ends lna_buffer
