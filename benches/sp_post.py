@@ -25,12 +25,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # byp must be released
-    _, op = measure.read_wrdata(os.path.join(folder, "op.dat"), [("byp", False)])
-    byp = float(op["byp"][0])
-    if byp > 0.1 * vdd:
-        sys.exit(f"byp is at {byp:.3f} V, not released: the AC figures would hold the bypass's load")
-
+    measure.require_released(os.path.join(folder, "op.dat"), vdd)
     freq, s_band = ports(folder, "band")
     freq_wide, s_wide = ports(folder, "wide")
     _, noise = measure.read_wrdata(os.path.join(folder, "noise.dat"), [("onoise", False), ("inoise", False)])

@@ -28,11 +28,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # byp must be released for the final level
-    _, op = measure.read_wrdata(os.path.join(folder, "op.dat"), [("byp", False)])
-    byp = float(op["byp"][0])
-    if byp > 0.1 * vdd:
-        sys.exit(f"byp is at {byp:.3f} V in the AC run, not released")
+    measure.require_released(os.path.join(folder, "op.dat"), vdd)
     _, final = measure.read_wrdata(os.path.join(folder, "final.dat"), [("out", True)])
     final_gain = 2 * abs(final["out"][0])
 

@@ -24,7 +24,11 @@ finding with its failing case, its severity, the fix and what covers it now.
      - high
      - clk enters through one sky130_fd_sc_hd__and2_1 instantiated by name
        (``clock_gate``), clk on A and the inverted pd on B, nothing ahead of it.
-     - supply bench at every corner (row ipd), clock running through power-down.
+     - supply bench at every corner (row ipd), clock running through
+       power-down. The kit's standard-cell SPICE has no junction areas, so the
+       bench leaves out the cells' junction leakage. The kit's Liberty at ff,
+       100 C, 1.95 V sums the sequencer's 29 cells to 0.24 uA, which the
+       1 uA limit still holds with the rest of the IP.
    * - R2
      - The configuration of kind models simulates whatever netlist it names, so
        an open via in a drawn block would still pass every RF row.
@@ -70,7 +74,9 @@ finding with its failing case, its severity, the fix and what covers it now.
      - sp_hg, sp_lp and the wake benches' final-level run set the register's
        latch released by .nodeset. The post scripts refuse a run where byp is
        not low.
-     - sp_hg, sp_lp, wake_hg, wake_lp at every corner.
+     - sp_hg, sp_lp, wake_hg, wake_lp at every corner, and
+       tests/test_measure.py, where a byp level above a tenth of the supply
+       must fail.
    * - R8
      - A 1 kohm Rb bypass in series with Cf costs 1.1 dB while closed, so the
        tone first comes within 1 dB at release.

@@ -347,3 +347,18 @@ def window_level(t, amplitude, t_from, t_to):
     if start <= 0 or end <= 0 or mean <= 0:
         raise ValueError("level in the window is not positive, so it has no drift in dB")
     return float(mean), float(20 * np.log10(end / start))
+
+
+def require_released(path, vdd):
+    """Read the byp level that a deck wrote from its operating point, and fail unless it is low.
+
+    An AC run sees no clock edge, so the sequencer's byp register takes whatever
+    state the DC solution finds; the benches set it released by .nodeset and
+    refuse a run where that did not hold.
+    """
+    vdd = _number("vdd", vdd)
+    _, values = read_wrdata(path, [("byp", False)])
+    byp = float(values["byp"][0])
+    if byp > 0.1 * vdd:
+        raise ValueError(f"byp is at {byp:.3f} V of {vdd:.2f} V, not released")
+    return byp

@@ -322,3 +322,29 @@ def test_window_level_rejects():
         measure.window_level(t, np.ones(21), 150e-9, 50e-9)
     with pytest.raises(ValueError):
         measure.window_level(t, np.ones(20), 50e-9, 150e-9)
+
+
+def test_require_released(tmp_path):
+    released = tmp_path / "released.dat"
+    released.write_text(" 0.00000000e+00  7.49e-09 \n")
+    assert measure.require_released(str(released), 1.8) == pytest.approx(7.49e-9)
+
+    held = tmp_path / "held.dat"
+    held.write_text(" 0.00000000e+00  1.79999 \n")
+    with pytest.raises(ValueError, match="not released"):
+        measure.require_released(str(held), 1.8)
+
+    # just above a tenth of the supply fails, just below passes
+    edge = tmp_path / "edge.dat"
+    edge.write_text(" 0.0  0.181 \n")
+    with pytest.raises(ValueError, match="not released"):
+        measure.require_released(str(edge), 1.8)
+    edge.write_text(" 0.0  0.179 \n")
+    measure.require_released(str(edge), 1.8)
+
+    with pytest.raises(ValueError):
+        measure.require_released(str(tmp_path / "missing.dat"), 1.8)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" 0.0  low \n")
+    with pytest.raises(ValueError):
+        measure.require_released(str(garbled), 1.8)
