@@ -38,7 +38,7 @@ Blocks
    * - bias_mirror
      - iref switch (nfet_01v8 W/L = 80), reference diode of one unit, three
        more units switched in by ``mode_b``, Rf (330 kohm) and Cf (3 pF) with
-       a 2 um bypass switch on ``byp``, clamps of the diode node and vbias on
+       a 10 um bypass switch on ``byp``, clamps of the diode node and vbias on
        ``en_b``. A unit is two of M1's fingers.
      - yes
    * - lna_buffer
@@ -48,7 +48,7 @@ Blocks
        source on ``en_b`` (*changed*: the clamp is added)
      - no
    * - lna_ctrl
-     - sequencer in SystemVerilog, synthesised to 29 sky130_fd_sc_hd cells,
+     - sequencer in SystemVerilog, synthesised to 33 sky130_fd_sc_hd cells,
        simulated at transistor level in every transient
      - flow only
    * - siewake
@@ -76,8 +76,12 @@ instantiated by name with clk on A and the inverted pd on B.
 When pd falls, ``en`` rises at once and ``byp`` stays high, so iref charges the
 diode node, Cf, the gate and Cb with Rf and Rb shorted. ``byp`` is pd ORed with
 the register ``byp_q``. Two flip-flops synchronise the release and a count of
-eight gated-clock cycles then clears ``byp_q``, about 270 to 340 ns after pd
-falls. Every pd pulse and every hg edge restarts the count. An hg edge reaches
+twelve gated-clock cycles then clears ``byp_q``, about 400 to 470 ns after pd
+falls (*changed*: the plan counted eight). The gate side of the bias path
+(Cb, C_gs and C_F, about 3.9 pF) charges through Rb and its bypass, which is at
+least 4 kohm at ff, -40 C and so about 20 kohm at ss, -40 C. After eight
+cycles the gate still lagged the diode node by 9 mV there, and that rest then
+settled through Rf with Cf and the gate side, about 2.7 us. Every pd pulse and every hg edge restarts the count. An hg edge reaches
 ``byp_q`` through a three-flop synchroniser, so ``byp`` rises about three clock
 cycles after the edge, while ``mode`` and ``mode_b`` follow hg at once. With
 no clock the IP still wakes and amplifies, with Rf and Rb left shorted.
@@ -126,15 +130,16 @@ Budgets
      - at most -8 dB
    * - Tank
      - Ld 2 nH (307 ohm at Q = 10) in parallel with 400 ohm, loaded Q about
-       5.7, so the 11.5% MIM spread detunes it by under 1 dB
+       5.7. The MIM spread with its edge term (-11.6 to +12.2%) moves the
+       centre by -4.7 to +5.5% and costs up to 1.4 dB at 2.44 GHz
      -
    * - Power-down current at ff_hot
      - under 0.6 uA
      - at most 1 uA
    * - Wake-up
      - bias charge by iref about 130 ns, gate through the Rb bypass, release
-       after 10 cycles with a step under 0.5 mV on Cf; about 180 ns at tt,
-       250 ns at ss_cold
+       after 14 cycles with a step of 1.6 mV on vbias at ss, -40 C; about
+       180 ns at tt and 250 to 300 ns at ss_cold
      - at most 500 ns
 
 Benches

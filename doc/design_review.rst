@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before any circuit existed, by readers who had only the
 specification and the plan. They worked cases by hand and with the kit's model
 and Liberty files, and ran no simulation. A second reading of the plan added two
-cases (S1 and S2), which were then run on the circuits. The table keeps each
-finding with its failing case, its severity, the fix and what covers it now.
+cases (S1 and S2), which were then run on the circuits. Once the circuits
+changed the plan, the plan as built (the Architecture page) went to one more
+reader with only the specification. That reader simulated a copy of the
+amplifier of its own making with the kit's devices, not the project's netlists,
+and its findings are P1 to P5. The table keeps each finding with its failing
+case, its severity, the fix and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +126,47 @@ finding with its failing case, its severity, the fix and what covers it now.
        (scaled by that block's parameter, zero once drawn) and routes between
        blocks and to the coils, which stay in every run.
      - Not built yet: the extracted runs come with the layout (pending).
+   * - P1
+     - The plan did not say what the reference does in power-down. An ideal
+       47.5 uA source into the open iref switch at ff, 85 C drove its drain to
+       54 V, and with the source tied to vdd ipd would read 47.5 uA.
+     - medium
+     - None needed in the IP. The benches feed iref from a pfet mirror on its
+       own supply, so in power-down its output rises to that supply and the
+       current stops. The supply bench counts the current into the pin in
+       ipd.
+     - supply bench at every corner (ipd, 0.16 uA at ff_hot).
+   * - P2
+     - The MIM spread with its edge term (-11.6 to +12.2%) moves the tank by
+       -4.7 to +5.5% and costs up to 1.4 dB at 2.44 GHz, over the 1 dB that
+       the plan budgeted. Low-power S21 at ss_hot is then within 1 dB of its
+       limit.
+     - low
+     - Budget corrected to 1.4 dB. Low-power S21 at ss_hot is the tightest row
+       and stays printed at every corner.
+     - sp_lp at every corner (row s21_lp, 5.70 dB at ss_hot).
+   * - P3
+     - M1's current spreads from about 2.7 mA at ss_cold to 6 to 7 mA at
+       ff_cold, so the match moves most at ff, -40 C, where the reader's copy
+       broke the -10 dB budget rows (-9.6 and -9.1 dB).
+     - low
+     - On the project's circuits ff_cold gives -12.7 dB (high-gain) and
+       -11.8 dB (low-power). A reference that tracks the supply less is left
+       to the closing of the corners.
+     - sp_hg and sp_lp at every corner (rows s11_budget_hg and s11_budget_lp).
+   * - P4
+     - In a two-tone run of the reader's copy the follower sets IIP3 (about
+       -12 dBm at the output, -4 dBm at the tank), so a model of M1 alone
+       would read about 8 dB too high.
+     - low
+     - The model must include the follower's gm, gmb and the limit of its
+       sink current.
+     - Not built yet: the model and the row iip3_hg are pending.
+   * - P5
+     - A stand-in with 29 cells and the tone took 64 s of CPU for 200 ns, so
+       ten 800 ns wake runs cost at least 43 CPU minutes.
+     - medium
+     - The corners run in parallel. The wake runs measured here take 4 to 10
+       CPU minutes each, and CI prints its time.
+     - CI's log.
+

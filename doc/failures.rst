@@ -33,6 +33,17 @@ Weak Rb bypass switch
    above the 4 kohm floor, so it hardly shortened the gate's time constant.
    It is now 0.4 um long: 4.7 kohm at ff, -40 C and 10 kohm at tt.
 
+Slow tail after the bypass release
+   At ss, -40 C the wake transient's last 150 ns sat 0.76 dB below the settled
+   AC level, and the output crept up over microseconds. The gate side of the
+   bias path (Cb, C_gs and C_F, about 3.9 pF) charges through Rb and its
+   bypass, which must stay at least 4 kohm at ff, -40 C and is about 20 kohm at
+   ss, -40 C. A 2 um Rf bypass added its own drop to the charging current. At
+   release the gate still lagged the diode node by 17 mV, and that rest
+   settled through Rf with Cf and the gate side, about 2.7 us. The Rf bypass
+   is now 10 um and the sequencer counts twelve cycles instead of eight, which
+   leaves a lag of 1.3 mV in a tone-free run at that corner.
+
 Wake transient aborted at a clock edge
    With a 10 ps step the wake run stopped at 51.875 ns with "timestep too
    small" on the clock source. The clock's 14.625 ns high time put its

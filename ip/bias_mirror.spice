@@ -37,12 +37,13 @@ XRf3 filter2 vbias vss sky130_fd_pr__res_high_po_0p35 l=109.4
 * filter Cf, 3 pF, bottom plate on vss
 XCf vbias vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
-* Rf bypass, 2 um lvt
-* lvt, since its source sits at the diode voltage. Small, so that its release
-* leaves only 0.3 mV on Cf at ss, -40 C, which Rf*Cf would take a microsecond
-* to restore. 3.6 kohm there, 11 ns on Cf.
-XMbyp vbn byp vbias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Rf bypass, 10 um lvt
+* lvt, since its source sits at the diode voltage. Strong, because it carries
+* the gate side's charging current through Rb: at 2 um, vbias still lagged the
+* diode node by 5 mV at release at ss, -40 C, and the rest then settled through
+* Rf with Cf and Cb, over microseconds.
+XMbyp vbn byp vbias vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * power-down clamps
 XMclamp vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15

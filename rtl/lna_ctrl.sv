@@ -1,7 +1,7 @@
 // Wake-up and mode sequencer of the LNA. While pd is high we stop the clock at
 // a single AND gate and hold every register, so en is low and byp is high.
 // After pd falls, en rises at once, the release passes a two-flop synchroniser
-// and byp_q drops eight gated-clock cycles later. A pd pulse or an hg edge sets
+// and byp_q drops twelve gated-clock cycles later. A pd pulse or an hg edge sets
 // byp_q again and restarts the count.
 
 module lna_ctrl (
@@ -20,7 +20,7 @@ module lna_ctrl (
 
     logic [1:0] release_sync;
     logic [2:0] hg_sync;
-    logic [2:0] count;
+    logic [3:0] count;
     logic byp_q;
 
     logic restart;
@@ -83,8 +83,8 @@ module lna_ctrl (
             count <= '0;
             byp_q <= 1'b1;
         end else if (byp_q) begin
-            count <= count + 3'd1;
-            if (count == 3'd7)
+            count <= count + 4'd1;
+            if (count == 4'd11)
                 byp_q <= 1'b0;
         end
     end

@@ -35,36 +35,36 @@ module tb;
     // wake, hg low
     #7000 pd = 0; t0 = $time; e0 = edges;
     #1 check(en === 1 && en_b === 0 && byp === 1, "en at once on wake");
-    release_after(t0, e0, 10, "wake hg=0");
+    release_after(t0, e0, 14, "wake hg=0");
     #200000;
 
     // short pd pulse while released
     #3000 pd = 1; #1 check(byp === 1 && en === 0, "byp and en follow pd pulse");
     #299 pd = 0; t0 = $time; e0 = edges;
     #1 check(byp === 1 && en === 1, "byp held after pulse");
-    release_after(t0, e0, 10, "0.3 ns pulse");
+    release_after(t0, e0, 14, "0.3 ns pulse");
 
     // hg edge after the count
     #100000 hg = 1; t0 = $time; e0 = edges;
     #1 check(mode === 1 && mode_b === 0, "mode follows hg");
     wait (byp === 1); $display("     hg edge released: byp set after %0d edges", edges - e0);
     check(edges - e0 == 3, "byp_q set by hg edge");
-    release_after(t0, e0, 11, "hg edge after count");
+    release_after(t0, e0, 15, "hg edge after count");
 
     // hg edge inside the count
     #50000 pd = 1; #50000 pd = 0; t0 = $time; e0 = edges;
     wait (edges - e0 == 6); #3000 hg = 0; t0 = $time; e0 = edges;
-    release_after(t0, e0, 11, "hg edge inside count");
+    release_after(t0, e0, 15, "hg edge inside count");
 
     // hg edge in the last cycle before release
     #50000 pd = 1; #50000 pd = 0; e0 = edges;
-    wait (edges - e0 == 9); #3000 hg = 1; t0 = $time; e0 = edges;
+    wait (edges - e0 == 13); #3000 hg = 1; t0 = $time; e0 = edges;
     wait (edges - e0 == 3); #1000 check(byp === 1, "byp set again 3 edges after hg edge in last cycle");
-    release_after(t0, e0, 11, "hg edge in last cycle");
+    release_after(t0, e0, 15, "hg edge in last cycle");
 
     // wake with hg high
     #50000 pd = 1; #50000 pd = 0; t0 = $time; e0 = edges;
-    release_after(t0, e0, 10, "wake hg=1");
+    release_after(t0, e0, 14, "wake hg=1");
 
     // no clock, low then high
     #50000 pd = 1; clk_on = 0; wait (clk == 0); #50000 pd = 0;
@@ -75,7 +75,7 @@ module tb;
 
     // clock back
     clk_on = 1; t0 = $time; e0 = edges;
-    release_after(t0, e0, 9, "clock returns after one stuck-high edge");
+    release_after(t0, e0, 13, "clock returns after one stuck-high edge");
 
     check(^{en, en_b, byp, mode, mode_b} !== 1'bx, "no unknown outputs");
     $display("failures=%0d", failures);
