@@ -32,6 +32,15 @@ Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 .nodeset v(xdut.xctrl.xbyp_q.a_1032_413#)=0 v(xdut.xctrl.xbyp_q.a_1602_47#)={vdd}
 .nodeset v(xdut.xctrl.xbyp_q.a_1182_261#)={vdd}
 
+* bank switch drains and bias nodes near their awake values
+* A closed bank switch holds its drain at exactly 0 V with nothing else on it
+* in DC, and Newton then fails at ff, -40 C. The gmin stepping that follows
+* drops the nodesets above and can leave the register set.
+.nodeset v(xdut.xbank.n1)={vdd-mode_level} v(xdut.xbank.n2)={vdd-mode_level}
+.nodeset v(xdut.vbn)=0.7 v(xdut.vbias)=0.7 v(xdut.gate)=0.7 v(iref)=0.75
+.nodeset v(xdut.drain)={vdd} v(xdut.xstage.vcas)={vdd} v(xdut.xstage.mid)=0.9
+.nodeset v(xdut.xbuffer.supply)={vdd} v(xdut.xbuffer.source)=0.85
+
 .control
 save v(rfout) v(pd)
 tran 10p 800n 0 10p

@@ -31,8 +31,9 @@ case, its severity, the fix and what covers it now.
      - supply bench at every corner (row ipd), clock running through
        power-down. The kit's standard-cell SPICE has no junction areas, so the
        bench leaves out the cells' junction leakage. The kit's Liberty at ff,
-       100 C, 1.95 V sums the sequencer's 29 cells to 0.24 uA, which the
-       1 uA limit still holds with the rest of the IP.
+       100 C, 1.95 V sums the sequencer's 33 cells to 0.26 uA, which the
+       1 uA limit still holds with the 0.16 uA that the bench reads at
+       ff_hot.
    * - R2
      - The configuration of kind models simulates whatever netlist it names, so
        an open via in a drawn block would still pass every RF row.

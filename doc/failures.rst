@@ -70,3 +70,15 @@ byp register not held released in the AC benches
 pi undefined in plain ngspice
    The coils' series resistors used pi, which ngspice knows only in some
    compatibility modes. The top level now defines 2 pi as a parameter.
+
+Operating point by gmin stepping
+   In one mismatch sample at ss, -40 C the AC bench found byp set, and the
+   post script refused the run. Newton had failed on the first try, and the
+   gmin stepping that followed dropped the .nodeset of the byp register. A
+   closed C_F bank switch holds its drain at exactly 0 V with nothing else on
+   it in DC, which stalls Newton at ff, -40 C. The benches now seed the bank
+   switches' drains and the bias nodes as well, which cleared that sample and
+   every fast-cold run at the nominal corners. Eleven runs with mismatch still
+   need gmin stepping and come out released. A run that comes out set is
+   refused, never judged.
+

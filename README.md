@@ -43,7 +43,26 @@ clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor netlists (schematic) with estimated wire loads. No block is drawn or extracted yet. The figures were printed by `signoff run signoff/siewake.toml` in the CI run (`.ci/run`) of 2026-12-24, at the typical corner and the four extremes of process, supply and temperature. The worst corner is named beside its figure.
+
+| Figure | Specification | tt | Worst of five corners |
+|---|---|---|---|
+| S21 at 2.44 GHz, high-gain | at least 10 dB | 15.61 dB | 13.35 dB (ss_hot) |
+| S21, high-gain, 8 mismatch samples a corner | at least 10 dB | | 13.08 dB (ss_hot) |
+| NF at 2.44 GHz, high-gain | at most 4.5 dB | 2.64 dB | 3.69 dB (ss_hot) |
+| Worst S11, 2.40 to 2.48 GHz, high-gain | at most -8 dB | -23.5 dB | -12.7 dB (ff_cold) |
+| Least mu, 0.1 to 10 GHz, high-gain | at least 1 | 1.012 | 1.006 (ff_cold) |
+| S21 at 2.44 GHz, low-power | at least 5 dB | 10.85 dB | 6.35 dB (ss_hot) |
+| Worst S11, 2.40 to 2.48 GHz, low-power | at most -8 dB | -25.7 dB | -11.8 dB (ff_cold) |
+| Least mu, 0.1 to 10 GHz, low-power | at least 1 | 1.026 | 1.010 (ff_cold) |
+| Power, high-gain, buffer excluded | at most 10 mW at tt | 6.89 mW | |
+| Power, low-power, buffer excluded (stretch) | at most 3 mW at tt | 2.46 mW | |
+| Power-down current, clock running, worse mode | at most 1 uA | 0.006 uA | 0.160 uA (ff_hot) |
+| Wake-up to within 1 dB, high-gain | at most 500 ns | 128 ns | 241 ns (ss_cold) |
+| Wake-up to within 1 dB, low-power | at most 500 ns | 135 ns | 248 ns (ss_cold) |
+| Tone gain of the whole circuit, high-gain, transient | at least 10 dB | 15.53 dB | 13.17 dB (ss_hot) |
+
+The power-down current leaves out the junction leakage of the sequencer's standard cells, whose kit netlists carry no junction areas. The kit's Liberty at ff, 100 C, 1.95 V puts those 33 cells at 0.26 uA (the mean of its leakage states), so the total stays near 0.42 uA. The model's agreement and IIP3, the sequencer's own bench and flow, and the layouts are not built yet and stand in signoff/pending.
 
 ## Set-up and use
 
