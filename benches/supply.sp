@@ -30,6 +30,9 @@ Rl rfout 0 50
 
 Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 
+* same result as the default solver, a sixth faster
+.options klu
+
 .control
 save i(vdd) i(vddb) i(viref) v(iref) v(vdd)
 tran 5n 37.2u

@@ -32,6 +32,10 @@ Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 .nodeset v(xdut.xctrl.xbyp_q.a_1032_413#)=0 v(xdut.xctrl.xbyp_q.a_1602_47#)={vdd}
 .nodeset v(xdut.xctrl.xbyp_q.a_1182_261#)={vdd}
 
+* KLU gives the same waveform as the default solver and saves about a sixth
+* of the run. It stays out of the AC benches because it breaks .noise.
+.options klu
+
 * bank switch drains and bias nodes near their awake values
 * A closed bank switch holds its drain at exactly 0 V with nothing else on it
 * in DC, and Newton then fails at ff, -40 C. The gmin stepping that follows
@@ -43,7 +47,7 @@ Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 
 .control
 save v(rfout) v(pd)
-tran 10p 800n 0 10p
+tran 10p 650n 0 10p
 wrdata wake.dat v(rfout) v(pd)
 
 * final level: AC gain at the settled awake operating point

@@ -13,7 +13,7 @@ from siewake import measure  # noqa: E402
 
 F_TONE = 2.44e9
 EMF = 6.3246e-3  # -40 dBm available from 50 ohm
-WINDOW = (650e-9, 800e-9)
+WINDOW = 150e-9
 
 
 def falling_edge(t, v, level):
@@ -38,7 +38,7 @@ def main():
     gain = 2 * amplitude / EMF
 
     wakeup = measure.settling_time(t_env, gain, final_gain, t_pd, band_db=1.0)
-    level, drift = measure.window_level(t_env, gain, *WINDOW)
+    level, drift = measure.window_level(t_env, gain, t[-1] - WINDOW, t[-1])
 
     print(f"wakeup_ns = {wakeup * 1e9:.2f}")
     print(f"gain_db = {20 * math.log10(level):.4f}")

@@ -151,7 +151,8 @@ The AC benches set the byp register's slave latch released by .nodeset and
 refuse a run where byp is not low. The supply bench wakes in low-power mode,
 switches to high-gain, enters power-down with the clock running, and reads the
 current 20 us after the edge in both modes. Each wake bench runs a -40 dBm
-tone for 800 ns at a 10 ps step. Its final level comes from an AC run at the
+tone for 650 ns at a 10 ps step, so its last 150 ns begin 480 ns after the pd
+edge, just inside the wake-up limit. Its final level comes from an AC run at the
 settled awake operating point with byp released (*changed*), and the gap
 between that level and the transient's last 150 ns is held to 0.5 dB by the
 project's own rows.

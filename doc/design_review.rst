@@ -61,7 +61,7 @@ case, its severity, the fix and what covers it now.
      - One wake run with both modes takes about 15 min a corner, and CI about
        40 min.
      - medium
-     - One wake bench a mode, 800 ns at a 10 ps step, final level and drift
+     - One wake bench a mode, 650 ns at a 10 ps step, final level and drift
        printed, no fault aimed at the wake rows.
      - CI's log prints its time.
    * - R6
@@ -167,7 +167,9 @@ case, its severity, the fix and what covers it now.
      - A stand-in with 29 cells and the tone took 64 s of CPU for 200 ns, so
        ten 800 ns wake runs cost at least 43 CPU minutes.
      - medium
-     - The corners run in parallel. The wake runs measured here take 4 to 10
-       CPU minutes each, and CI prints its time.
+     - The corners run in parallel. Ten wake runs on eight cores put two of
+       them in series, and with 800 ns runs the clean CI run took 1899 s. The
+       wake runs are now 650 ns long and use KLU, as does the supply bench,
+       and CI prints its time.
      - CI's log.
 

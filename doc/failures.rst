@@ -82,3 +82,12 @@ Operating point by gmin stepping
    need gmin stepping and come out released. A run that comes out set is
    refused, never judged.
 
+CI over its 30-minute aim
+   A clean CI run took 1899 s. Ten wake runs on eight cores put two of them in
+   series on one core, and with eight runs sharing the machine an 800 ns wake
+   run took 15 to 18 minutes. About 70% of each step goes into the device
+   models, mostly the sequencer's cells, and a 10 ps step leaves no room for
+   fewer steps. The wake runs now end at 650 ns, which keeps the last 150 ns
+   window inside the wake-up limit, and the wake and supply benches use the KLU
+   solver, which gave the same waveform to 10 pV in a 60 ns run and took 17%
+   less time.
