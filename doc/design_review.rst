@@ -170,6 +170,6 @@ case, its severity, the fix and what covers it now.
      - The corners run in parallel. Ten wake runs on eight cores put two of
        them in series, and with 800 ns runs the clean CI run took 1899 s. The
        wake runs are now 650 ns long and use KLU, as does the supply bench,
-       and CI prints its time.
+       and the next clean CI run took 1305 s. CI prints its time.
      - CI's log.
 

@@ -90,4 +90,4 @@ CI over its 30-minute aim
    fewer steps. The wake runs now end at 650 ns, which keeps the last 150 ns
    window inside the wake-up limit, and the wake and supply benches use the KLU
    solver, which gave the same waveform to 10 pV in a 60 ns run and took 17%
-   less time.
+   less time. The next clean CI run took 1305 s.

@@ -43,7 +43,7 @@ clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, 
 
 ## Results
 
-Every figure below comes from the transistor netlists (schematic) with estimated wire loads. No block is drawn or extracted yet. The figures were printed by `signoff run signoff/siewake.toml` in the CI run (`.ci/run`) of 2026-12-24, at the typical corner and the four extremes of process, supply and temperature. The worst corner is named beside its figure.
+Every figure below comes from the transistor netlists (schematic) with estimated wire loads. No block is drawn or extracted yet. The figures were printed by `signoff run signoff/siewake.toml` in the clean CI run (`.ci/run`) of commit 4a8eb52 on 2026-12-24, at the typical corner and the four extremes of process, supply and temperature. The worst corner is named beside its figure.
 
 | Figure | Specification | tt | Worst of five corners |
 |---|---|---|---|
@@ -60,7 +60,7 @@ Every figure below comes from the transistor netlists (schematic) with estimated
 | Power-down current, clock running, worse mode | at most 1 uA | 0.006 uA | 0.160 uA (ff_hot) |
 | Wake-up to within 1 dB, high-gain | at most 500 ns | 128 ns | 241 ns (ss_cold) |
 | Wake-up to within 1 dB, low-power | at most 500 ns | 135 ns | 248 ns (ss_cold) |
-| Tone gain of the whole circuit, high-gain, transient | at least 10 dB | 15.53 dB | 13.17 dB (ss_hot) |
+| Tone gain of the whole circuit, high-gain, transient | at least 10 dB | 15.52 dB | 13.16 dB (ss_hot) |
 
 The power-down current leaves out the junction leakage of the sequencer's standard cells, whose kit netlists carry no junction areas. The kit's Liberty at ff, 100 C, 1.95 V puts those 33 cells at 0.26 uA (the mean of its leakage states), so the total stays near 0.42 uA. The model's agreement and IIP3, the sequencer's own bench and flow, and the layouts are not built yet and stand in signoff/pending.
 
