@@ -30,7 +30,7 @@ Rl rfout 0 50
 
 Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 
-* same result as the default solver, a sixth faster
+* KLU prints the same figures as the default solver at every corner, faster
 .options klu
 
 .control
