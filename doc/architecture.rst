@@ -11,7 +11,9 @@ small clocked sequencer wakes the stage from power-down by shorting the bias
 filters while the bias settles.
 
 This page is the plan as built. It differs from the reviewed plan where the
-circuits showed a better choice, and each difference is marked *changed*.
+circuits showed a better choice, and each difference is marked *changed*. The
+currents, times and lags quoted here are from schematic runs of single benches
+made while the blocks were sized. The figures that CI prints are in the README.
 
 Blocks
 ------

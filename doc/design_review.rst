@@ -9,7 +9,11 @@ changed the plan, the plan as built (the Architecture page) went to one more
 reader with only the specification. That reader simulated a copy of the
 amplifier of its own making with the kit's devices, not the project's netlists,
 and its findings are P1 to P5. The table keeps each finding with its failing
-case, its severity, the fix and what covers it now.
+case, its severity, the fix and what covers it now. The project's figures in
+the fix and coverage columns are from the schematic. Figures of the
+specification's rows come from the clean CI run of commit 4a8eb52, and device
+figures, such as a switch's resistance or a bias current, from single-bench
+runs made while the blocks were sized.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +149,7 @@ case, its severity, the fix and what covers it now.
      - low
      - Budget corrected to 1.4 dB. Low-power S21 at ss_hot is the tightest row
        and stays printed at every corner.
-     - sp_lp at every corner (row s21_lp, 5.70 dB at ss_hot).
+     - sp_lp at every corner (row s21_lp, 6.35 dB at ss_hot).
    * - P3
      - M1's current spreads from about 2.7 mA at ss_cold to 6 to 7 mA at
        ff_cold, so the match moves most at ff, -40 C, where the reader's copy

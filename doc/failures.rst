@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while the circuits and benches were built, with its cause and
-the fix.
+the fix. The figures are from the schematic runs, one bench at one corner, in
+which each failure was seen, unless a note names a CI run.
 
 Mirror and stage in different model bins
    The first mirror used single-finger 5 um diode units against M1 drawn as
