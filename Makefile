@@ -8,9 +8,9 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 CTRL_PORTS := clk pd hg en en_b byp mode mode_b
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl venv tables test tt signoff
+.PHONY: all ctrl layout venv tables test tt signoff
 
-all: venv ctrl
+all: venv ctrl layout
 
 # Sequencer
 ctrl: build/ctrl/lna_ctrl.spice
@@ -22,6 +22,10 @@ build/ctrl/lna_ctrl.json: rtl/lna_ctrl.sv rtl/lna_ctrl.ys
 build/ctrl/lna_ctrl.spice: build/ctrl/lna_ctrl.json rtl/to_spice.py
 	$(PYTHON) rtl/to_spice.py $< $(CELL_SPICE) $@ --top lna_ctrl --ports $(CTRL_PORTS) \
 		--origin "make ctrl from rtl/lna_ctrl.sv"
+
+# Drawn core: lna_stage, cf_bank and bias_mirror, with Magic's device generators
+layout: venv
+	$(VENV_PYTHON) layout/draw.py --out build/layout
 
 # Python environment for the post scripts, the sizing tables and the tests
 VENV := build/venv

@@ -8,9 +8,10 @@ Xbuf in vss vss vbench vbench out sky130_fd_sc_hd__buf_2
 
 * reference current source
 * A pfet mirror on its own supply gives iref a real compliance, and its current
-* stops when the IP opens its iref switch.
+* stops when the IP opens its iref switch. The IP accepts 50 uA +-20%.
+.param iref_bench=50u
 .subckt bench_iref out vsup vss
-Iset diode vss 50u
+Iset diode vss {iref_bench}
 XMdiode diode diode vsup vsup sky130_fd_pr__pfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMout out diode vsup vsup sky130_fd_pr__pfet_01v8 w=10 l=1

@@ -34,13 +34,19 @@ Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 .options klu
 
 .control
-save i(vdd) i(vddb) i(viref) v(iref) v(vdd)
+save i(vdd) i(vddb) i(viref) v(iref) v(vdd) l.xdut.lr_source#branch
 tran 5n 37.2u
 
 * awake, buffer excluded, reference input included
 let p_ip = -i(vdd)*v(vdd) + i(viref)*v(iref)
 meas tran p_lp avg p_ip from=1.2u to=1.7u
 meas tran p_hg avg p_ip from=2.7u to=3.2u
+
+* stage and buffer sink currents, high-gain
+* M1's current is read in the source route, so that it needs no device name
+* and holds on the extracted core. The follower's supply current is the sink's.
+meas tran i_stage avg l.xdut.lr_source#branch from=2.7u to=3.2u
+meas tran i_sink avg i(vddb) from=2.7u to=3.2u
 
 * power-down, buffer and reference input included
 let i_pd = -i(vdd) - i(vddb) + i(viref)
@@ -66,8 +72,12 @@ let ipd_lp_ua = ipd_lp*1e6
 let ipd_slope_na_per_us = slope*1e9*1e-6
 let power_hg_mw = p_hg*1e3
 let power_lp_mw = p_lp*1e3
+let stage_ma = i_stage*1e3
+let sink_ma = -i_sink*1e3
 echo "power_hg_mw = $&power_hg_mw"
 echo "power_lp_mw = $&power_lp_mw"
+echo "stage_ma = $&stage_ma"
+echo "sink_ma = $&sink_ma"
 echo "ipd_ua = $&ipd_ua"
 echo "ipd_hg_ua = $&ipd_hg_ua"
 echo "ipd_lp_ua = $&ipd_lp_ua"

@@ -29,8 +29,13 @@ Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 * byp register released for the AC run; the transient starts in power-down,
 * where pd sets the register whatever this hint says
 .nodeset v(xdut.xctrl.byp_q)=0
-.nodeset v(xdut.xctrl.xbyp_q.a_1032_413#)=0 v(xdut.xctrl.xbyp_q.a_1602_47#)={vdd}
-.nodeset v(xdut.xctrl.xbyp_q.a_1182_261#)={vdd}
+.nodeset v(xdut.xctrl.xbyp_q.a_1032_413#)=0
+.nodeset v(xdut.xctrl.xbyp_q.a_1602_47#)=1.6
+.nodeset v(xdut.xctrl.xbyp_q.a_1182_261#)=1.6
+* the same latch where the kit cells come extracted, whose names lose the '#'
+.nodeset v(xdut.xctrl.xbyp_q.a_1032_413)=0
+.nodeset v(xdut.xctrl.xbyp_q.a_1602_47)=1.6
+.nodeset v(xdut.xctrl.xbyp_q.a_1182_261)=1.6
 
 * KLU gives the same waveform as the default solver and saves about a sixth
 * of the run. It stays out of the AC benches because it breaks .noise.
@@ -42,8 +47,8 @@ Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 * drops the nodesets above and can leave the register set.
 .nodeset v(xdut.xbank.n1)={vdd-mode_level} v(xdut.xbank.n2)={vdd-mode_level}
 .nodeset v(xdut.vbn)=0.7 v(xdut.vbias)=0.7 v(xdut.gate)=0.7 v(iref)=0.75
-.nodeset v(xdut.drain)={vdd} v(xdut.xstage.vcas)={vdd} v(xdut.xstage.mid)=0.9
-.nodeset v(xdut.xbuffer.supply)={vdd} v(xdut.xbuffer.source)=0.85
+.nodeset v(xdut.drain)={vdd} v(xdut.vcas)=1.05 v(xdut.xstage.mid)=0.3 v(xdut.xmirror.ref)=0.3
+.nodeset v(xdut.xbuffer.supply)={vdd} v(xdut.xbuffer.source)=0.85 v(xdut.xbuffer.sink)=0.3
 
 .control
 save v(rfout) v(pd)

@@ -1,41 +1,58 @@
-* bias_mirror: reference diode, mode ratio, Rf/Cf filter and power-down clamps
+* bias_mirror: wide-swing reference, mode ratio, Rf/Cf filter, cascode bias and power-down clamps
 
-.subckt bias_mirror iref vbias vbn en en_b byp mode_b vss
+.subckt bias_mirror iref vbias vbn vcas en en_b byp mode_b vdd vss
 
 * reference switch
 * W/L of 80, because at ss, -40 C and 1.62 V its source sits at the diode
 * voltage and leaves it under 0.9 V of drive. It drops 30 mV there. The 0.5 um
 * length keeps its leakage at ff, 85 C near 0.2 nA with iref floating high.
-XMref iref en vbn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
+XMref iref en vbn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* reference diode, one unit
-* A unit is two of M1's 2.5 um fingers, so the model treats both alike. The kit
-* shifts Vt with total width only for single-finger devices.
-* M1's drain sits about 0.2 V above the diode, which adds about 25% to the
-* 72:1 finger ratio, and Ls's 2.3 ohm takes about 10% off: 4 mA at tt.
-XMd vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
-+ ad=0.725 as=1.45 pd=5.58 ps=11.16
+* reference cascode, two of M2's 5 um fingers
+* The reference unit's gate takes the top of this stack and its drain sits
+* under a cascode on vcas, as M1 sits under M2. Both drains then move
+* together with the supply, and the ratio no longer does.
+XMcr vbn vcas ref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad=1.65 as=3.1 pd=10.66 ps=21.24
+
+* mirror array, one row of 6 fingers with two dummies at each end
+* Order: dummies, low-power unit, reference unit, low-power unit, dummies.
+* A unit is two of M1's 2.5 um fingers. sa, sb and sd are the drawn distances
+* from each unit's outer gates to the ends of the shared diffusion.
+XMd ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
++ ad=0.825 as=1.65 pd=5.66 ps=11.32 sa=2.23 sb=2.23 sd=0.33
 
 * low-power units and their switch
-* Three more units give a ratio of 18, about 1.4 mA in M1. M1's Vds is higher
-* in this mode, because M2's Vgs falls with the current.
-XMmode extra mode_b vbn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Two more units set the ratio in low-power mode to a third of high-gain.
+XMmode extra mode_b ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
++ ad=1.65 as=3.1 pd=10.66 ps=21.24
 XMe1 extra vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
-+ ad=0.725 as=1.45 pd=5.58 ps=11.16
++ ad=0.825 as=1.65 pd=5.66 ps=11.32 sa=1.27 sb=3.19 sd=0.33
 XMe2 extra vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
-+ ad=0.725 as=1.45 pd=5.58 ps=11.16
-XMe3 extra vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
-+ ad=0.725 as=1.45 pd=5.58 ps=11.16
++ ad=0.825 as=1.65 pd=5.66 ps=11.32 sa=3.19 sb=1.27 sd=0.33
+
+* cascode bias: a weak diode fed from vdd
+* vcas sits about 0.3 V of overdrive above the cascodes' Vgs, which leaves
+* the reference unit, M1 and the buffer's sink about 0.3 V of Vds. The exact
+* value does not set the ratio, because all three see it alike.
+XMcas_switch vcas_feed en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ ad=0.31 as=0.31 pd=2.62 ps=2.62
+XRcas vcas_feed vcas vss sky130_fd_pr__res_high_po_0p35 l=45
+XMcd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=3
++ ad=0.31 as=0.31 pd=2.62 ps=2.62
 
 * filter Rf, 3 x 110 kohm, with Cf about 1 us
 XRf1 vbn filter1 vss sky130_fd_pr__res_high_po_0p35 l=109.4
 XRf2 filter1 filter2 vss sky130_fd_pr__res_high_po_0p35 l=109.4
 XRf3 filter2 vbias vss sky130_fd_pr__res_high_po_0p35 l=109.4
 
-* filter Cf, 3 pF, bottom plate on vss
-XCf vbias vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+* filter Cf, 3 pF in four units, bottom plates on vss
+* A MIM side may not exceed 30 um.
+XCf1 vbias vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+XCf2 vbias vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+XCf3 vbias vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+XCf4 vbias vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 
 * Rf bypass, 10 um lvt
 * lvt, since its source sits at the diode voltage. Strong, because it carries
@@ -43,11 +60,13 @@ XCf vbias vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 * diode node by 5 mV at release at ss, -40 C, and the rest then settled through
 * Rf with Cf and Cb, over microseconds.
 XMbyp vbn byp vbias vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
++ ad=1.65 as=3.1 pd=10.66 ps=21.24
 
 * power-down clamps
 XMclamp vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.31 as=0.31 pd=2.62 ps=2.62
 XMclamp_bias vbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.31 as=0.31 pd=2.62 ps=2.62
+XMclamp_cas vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.31 as=0.31 pd=2.62 ps=2.62
 .ends bias_mirror

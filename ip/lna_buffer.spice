@@ -1,6 +1,6 @@
 * lna_buffer: source follower into 50 ohm, off in power-down
 
-.subckt lna_buffer in out vbn en_b vddb vss
+.subckt lna_buffer in out vbn vcas en_b vddb vss
 
 * supply header, 90 mV at 5 mA
 * Not at minimum length: at ff, 85 C a 0.15 um pfet leaks microamps with the
@@ -23,10 +23,17 @@ XMclamp source en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * Bottom plate on the follower's side, where its substrate load matters least.
 XCout out source sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
 
-* sink, 80 mirror units in one device
-* About 62 uA a unit at the follower's source voltage: 5 mA at tt in
-* high-gain mode, and about a third of that in low-power mode, where the
-* mirror has four diode units.
-XMsink source vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=160
-+ ad=58 as=58.725 pd=446.4 ps=451.98
+* sink cascode, 60 x 5 um
+* On the mirror's vcas, so the sink's own Vds matches the reference unit's
+* and its current no longer follows the supply. About 0.35 V of headroom is
+* left under the follower's source at ss, -40 C.
+XMsink_cascode source vcas sink vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
++ ad=49.5 as=51.15 pd=319.8 ps=335.46
+
+* sink, 100 mirror units in one device
+* 5 mA in high-gain mode, a third of that in low-power mode. The buffer is not
+* drawn: sa, sb and sd are those of an array with two dummies at each end,
+* as M1 is drawn.
+XMsink sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=500 l=0.15 nf=200
++ ad=82.5 as=83.325 pd=566 ps=572.6 sa=1.27 sb=1.27 sd=0.33
 .ends lna_buffer

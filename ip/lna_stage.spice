@@ -1,6 +1,6 @@
 * lna_stage: cascode stage with inductive degeneration and the fixed part of C_F
 
-.subckt lna_stage rfin lgin gate source drain vbias en_b byp vdd vss
+.subckt lna_stage rfin lgin gate source drain vbias vcas byp vss
 
 * DC block Cb, 2 x 1.5 pF
 * Bottom plates on rfin, where the 50 ohm source swamps their substrate load.
@@ -12,18 +12,18 @@ XCb2 lgin rfin sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 * Sets Re(Zin) near 50 ohm in low-power mode; cf_bank adds the rest in high-gain mode.
 XCf gate vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
-* M1, 144 x 2.5 um lvt at minimum length
+* M1, 144 x 2.5 um lvt at minimum length, two dummies at each end
 * 4 mA gives gm/ID near 15 (ID/W 11 uA/um) and f_T near 35 GHz; Cgs about 230 fF.
 * Short fingers keep the gate resistance low, and the mirror's units are pairs
-* of the same finger.
-* Diffusions 0.29 um wide, 72 drain and 73 source strips, full perimeters.
+* of the same finger. Inner strips 0.33 um, 72 drain and 73 source strips.
 XM1 mid gate source vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.15 nf=144
-+ ad=52.2 as=52.925 pd=401.76 ps=407.34
++ ad=59.4 as=60.225 pd=407.52 ps=413.1 sa=1.27 sb=1.27 sd=0.33
 
 * M2 cascode, half of M1's width
-* Its gate sits at vdd, so M1 keeps about 1 V of Vds at 1.8 V.
+* Its gate comes from the mirror's cascode bias, so M1's Vds follows the
+* mirror's reference unit instead of the supply.
 XM2 drain vcas mid vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
-+ ad=29 as=30.45 pd=211.6 ps=222.18
++ ad=33 as=34.65 pd=213.2 ps=223.86
 
 * gate bias resistor Rb, about 15 kohm
 * Large against the gate's few hundred ohms, so its noise stays under 0.1 dB.
@@ -34,13 +34,9 @@ XRb vbias gate vss sky130_fd_pr__res_high_po_0p35 l=14.1
 * gate by under 0.2 dB while byp is high, so the release of byp is no step in
 * the output level.
 XMrb vbias byp gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
++ ad=0.13 as=0.13 pd=1.46 ps=1.46
 
-* cascode gate: switch from vdd, decoupling, clamp
-XMcas vcas en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode gate decoupling, 2 pF
 XCcas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCcas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XMclamp vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lna_stage

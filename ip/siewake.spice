@@ -8,19 +8,17 @@
 
 * coils, Q = 10 at 2.44 GHz
 .param f_design=2.44e9
-.param lg=8.5n ls=1.5n ld=2n
+.param lg=8.5n ls=1.3n ld=2n
+.param l_source_route=0.2n
 .param coil_q=10 two_pi=6.283185307
-
-* wiring inside each block, 1 until that block is drawn and extracted, then 0
-.param wire_stage=1 wire_bank=1 wire_mirror=1
 
 .subckt siewake rfin rfout iref pd hg clk vdd vddb vss
 
 * blocks
-Xstage rfin lgin gate source drain vbias en_b byp vdd vss lna_stage
+Xstage rfin lgin gate source drain vbias vcas byp vss lna_stage
 Xbank gate mode mode_b vss cf_bank
-Xmirror iref vbias vbn en en_b byp mode_b vss bias_mirror
-Xbuffer drain rfout vbn en_b vddb vss lna_buffer
+Xmirror iref vbias vbn vcas en en_b byp mode_b vdd vss bias_mirror
+Xbuffer drain rfout vbn vcas en_b vddb vss lna_buffer
 Xctrl clk pd hg en en_b byp mode mode_b vdd vss lna_ctrl
 
 * gate coil Lg
@@ -29,8 +27,9 @@ Lg lgin lg_mid {lg}
 Rlg lg_mid gate {two_pi*f_design*lg/coil_q}
 
 * source coil Ls
-* Sets g_m*Ls/C_gs near 300 ohm, which C_F divides down to the match.
-Ls source ls_mid {ls}
+* Sets g_m*Ls/C_gs near 300 ohm, which C_F divides down to the match, together
+* with the route's inductance below.
+Ls source_pad ls_mid {ls}
 Rls ls_mid vss {two_pi*f_design*ls/coil_q}
 
 * load coil Ld
@@ -64,4 +63,9 @@ Cr_source source vss 15f
 Cr_drain drain vss 30f
 Cr_tank vdd vss 35f
 Cr_vbn vbn vss 20f
+Cr_vcas vcas vss 20f
+
+* source route, M1's source to Ls and the coil's return
+* No extraction gives inductance, so this estimate stays in every run.
+Lr_source source source_pad {l_source_route}
 .ends siewake
