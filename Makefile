@@ -8,7 +8,7 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 CTRL_PORTS := clk pd hg en en_b byp mode mode_b
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl layout venv tables test tt signoff
+.PHONY: all ctrl layout venv tables test tt signoff crossings
 
 all: venv ctrl layout
 
@@ -56,3 +56,13 @@ tt: venv ctrl
 # the whole sign-off, as CI runs it
 signoff: venv ctrl
 	signoff run signoff/siewake.toml
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; the table is committed with the command that made it
+CROSSINGS := sp_hg sp_lp supply
+
+crossings: venv ctrl layout
+	signoff sim benches/crossings.toml $(CROSSINGS) --samples 0 --out build/crossings
+	{ echo "# Crossings of the specification's ranges"; echo; \
+	  echo "Made by \`make crossings\` (signoff sim benches/crossings.toml $(CROSSINGS)) on $$(date -u +%Y-%m-%d)."; \
+	  echo; cat build/crossings/spec/table.md; } > results/crossings.md

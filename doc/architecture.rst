@@ -26,37 +26,45 @@ Blocks
      - Contents
      - Drawn
    * - lna_stage
-     - M1 (nfet_01v8_lvt, 144 fingers of 2.5 um, L = 0.15 um), cascode M2
-       (nfet_01v8, 40 fingers of 5 um), fixed C_F (100 fF), DC block Cb
-       (3 pF), Rb (15 kohm res_high_po) with a bypass switch of at least
-       4 kohm, cascode-gate pfet switch from vdd with 2 pF of decoupling and a
-       clamp to vss
+     - M1 (nfet_01v8_lvt, 144 fingers of 2.5 um, L = 0.15 um, two dummies at
+       each end of every row), cascode M2 (nfet_01v8, 40 fingers of 5 um),
+       fixed C_F (50 fF, *changed*), DC block Cb (3 pF), Rb (15 kohm res_high_po) with a
+       bypass switch of at least 4 kohm, 2 pF of decoupling on the cascode
+       gate (*changed*: the cascode gate comes from the mirror)
      - yes
    * - cf_bank
      - two 50 fF cap_mim_m3_1 units, each switched to ground by a 10 um
        nfet_01v8 on ``mode``, its drain pulled to ``mode_b`` through 100 kohm
-       when off
+       when off. The two switches share one finger row with two dummies at
+       each end.
      - yes
    * - bias_mirror
-     - iref switch (nfet_01v8 W/L = 80), reference diode of one unit, three
-       more units switched in by ``mode_b``, Rf (330 kohm) and Cf (3 pF) with
-       a 10 um bypass switch on ``byp``, clamps of the diode node and vbias on
-       ``en_b``. A unit is two of M1's fingers.
+     - iref switch (nfet_01v8_lvt W/L = 80), wide-swing reference: a cascode
+       (two of M2's fingers) on ``vcas`` over the reference unit, two more
+       units switched in by ``mode_b``, all three units in one row with a
+       common centroid and two dummies at each end. Cascode bias ``vcas``
+       from a weak diode fed through 45 kohm and a pfet switch from vdd. Rf
+       (330 kohm) and Cf (3 pF) with a 10 um bypass switch on ``byp``, clamps
+       of vbn, vbias and vcas on ``en_b``. A unit is two of M1's fingers.
+       (*changed*: the reference was a plain diode)
      - yes
    * - lna_buffer
      - nfet_01v8 follower (200 um) on vddb through a pfet header (300 um,
-       L = 0.25 um) opened by ``en_b``, sink of 80 mirror units on the
-       unfiltered diode node, 4.5 pF output coupling, clamp of the follower's
-       source on ``en_b`` (*changed*: the clamp is added)
+       L = 0.25 um) opened by ``en_b``, sink of 100 mirror units on the
+       unfiltered vbn under a cascode on ``vcas``, 4.5 pF output coupling,
+       clamp of the follower's source on ``en_b`` (*changed*: the clamp and
+       the sink's cascode are added)
      - no
    * - lna_ctrl
      - sequencer in SystemVerilog, synthesised to 33 sky130_fd_sc_hd cells,
        simulated at transistor level in every transient
      - flow only
    * - siewake
-     - the blocks, the lumped coils (Lg 8.5 nH, Ls 1.5 nH, Ld 2 nH, each with
+     - the blocks, the lumped coils (Lg 8.5 nH, Ls 1.3 nH, Ld 2 nH, each with
        a series resistor for Q = 10 at 2.44 GHz), the tank MIM (1.8 pF), a
-       400 ohm res_high_po across the tank (*changed*), and wire estimates
+       400 ohm res_high_po across the tank (*changed*), wire estimates, and
+       0.2 nH for the route from M1's source to Ls and the coil's return
+       (*changed*)
      - no
 
 The lumped coils, the tank and its resistor sit in the top level, outside the
@@ -70,34 +78,77 @@ the substrate get 2% of the MIM as an estimate on the port that they sit on.
 Operation
 ---------
 
-In power-down, ``en`` is low and ``byp`` is high. The iref switch is open, the
-diode node, vbias and the cascode gate are clamped to vss, and the follower's
-header is open. The clock enters through one sky130_fd_sc_hd__and2_1,
-instantiated by name with clk on A and the inverted pd on B.
+In power-down, ``en`` is low and ``byp`` is high. The iref switch is open,
+vbn, vbias and the cascode gate ``vcas`` are clamped to vss, the cascode bias
+is cut from vdd by its pfet switch, and the follower's header is open. The
+clock enters through one sky130_fd_sc_hd__and2_1, instantiated by name with
+clk on A and the inverted pd on B.
 
-When pd falls, ``en`` rises at once and ``byp`` stays high, so iref charges the
-diode node, Cf, the gate and Cb with Rf and Rb shorted. ``byp`` is pd ORed with
+When pd falls, ``en`` rises at once and ``byp`` stays high, so iref charges
+vbn, Cf, the gate and Cb with Rf and Rb shorted. ``vcas`` comes up through its
+45 kohm feed onto 2 pF, with a time constant near 100 ns, and until it does
+neither the reference cascode nor M2 conducts, so ``vcas`` rather than the
+charge of the bias path sets the wake-up at the slow corners. ``byp`` is pd ORed with
 the register ``byp_q``. Two flip-flops synchronise the release and a count of
 twelve gated-clock cycles then clears ``byp_q``, about 400 to 470 ns after pd
 falls (*changed*: the plan counted eight). The gate side of the bias path
 (Cb, C_gs and C_F, about 3.9 pF) charges through Rb and its bypass, which is at
 least 4 kohm at ff, -40 C and so about 20 kohm at ss, -40 C. After eight
-cycles the gate still lagged the diode node by 9 mV there, and that rest then
-settled through Rf with Cf and the gate side, about 2.7 us. Every pd pulse and every hg edge restarts the count. An hg edge reaches
-``byp_q`` through a three-flop synchroniser, so ``byp`` rises about three clock
-cycles after the edge, while ``mode`` and ``mode_b`` follow hg at once. With
-no clock the IP still wakes and amplifies, with Rf and Rb left shorted.
+cycles the gate still lagged vbn by 9 mV there, and that rest then settled
+through Rf with Cf and the gate side, about 2.7 us. Every pd pulse and every
+hg edge restarts the count. An hg edge reaches ``byp_q`` through a three-flop
+synchroniser, so ``byp`` rises about three clock cycles after the edge, while
+``mode`` and ``mode_b`` follow hg at once. With no clock the IP still wakes
+and amplifies, with Rf and Rb left shorted.
 
-The mirror's ratio follows the mode. In high-gain mode the diode is one unit
-and M1 carries 3.85 mA at tt. In low-power mode four units share iref and M1
-carries 1.37 mA. M1's drain sits about 0.2 V above the diode, so
-channel-length modulation adds 25 to 35% to the finger ratio and makes M1's
-current follow the supply. The buffer's sink mirrors the same node, so its
-current follows the mode too (4.85 mA and 1.6 mA at tt).
+The mirror is a wide-swing cascode mirror (*changed*). iref enters vbn, which
+drives the gates of the reference unit and of M1 (through Rf and Rb) and the
+buffer's sink. A cascode of two of M2's fingers, on the same ``vcas`` as M2,
+sits over the reference unit, so the unit's drain and M1's drain are both one
+cascode Vgs below ``vcas`` and move together with the supply and the corner.
+The plain diode of the first design sat at Vds = Vgs while M1 sat at vdd less
+M2's Vgs, and drain-induced barrier lowering at L = 0.15 um turned that into
+a 2:1 spread of M1's current (2.9 mA at ss_cold to 5.9 mA at ff_cold). The
+buffer's sink has its own cascode on ``vcas`` for the same reason. ``vcas`` is
+the Vgs of a weak diode (nfet_01v8, W = 1 um, L = 3 um) fed from vdd through
+45 kohm, which leaves the reference unit, M1 and the sink 0.2 to 0.45 V of Vds
+over the corners. Its exact value does not set the ratio, because the three
+see it alike, but it moves with vdd, so the margins trade against each other:
+M1 keeps at least 86 mV above its Vdsat (ss_hot with 60 uA of iref) and the
+reference cascode at least 22 mV (ff_hot with 40 uA). The sink's cascode
+takes vcas through 10 kohm and 1 pF, because its drain is the output node and
+its Cgd would otherwise put the output swing on M2's gate.
+
+The mirror's ratio follows the mode. In high-gain mode the reference is one
+unit and M1 carries 3.3 mA at tt, and 3.28 to 3.42 mA over the five corners.
+In low-power mode three units share iref and M1 carries 1.32 to 1.42 mA. The
+buffer's sink carries 4.9 to 5.1 mA and 1.9 mA. These currents are from the
+operating point of the whole amplifier, schematic, at each corner.
+
+The reference array puts the reference unit between the two low-power units
+in one row of ten fingers with two dummies at each end, and M1's rows carry
+two dummies at each end too. The kit's nfets model diffusion-length stress
+only from sa, sb and sd, which the schematics give as drawn, and the units'
+outer fingers still sit nearer a diffusion end than most of M1's fingers. The
+ratio is set from runs with those values.
+
+The IP accepts iref of 50 uA within 20%. M1 and the sink scale with it, and
+the rows are held at both ends of that range at ss_hot and ff_cold.
+
+Mismatch moves M1's current more than the corners do. The reference unit is
+two 2.5 um fingers, and 24 samples at tt gave M1 3.30 mA with a sigma of
+0.31 mA (9.5%), 2.58 to 3.93 mA. S21 with mismatch is a row of its own at
+every corner, and the rows on M1's and the sink's current hold the corners
+without mismatch.
 
 The bank adds 100 fF to C_F in high-gain mode. In low-power mode C_gs falls
-with the current as well as g_m, so with Lg fixed both modes match near 50 ohm
-at tt (worst in-band S11 below -23 dB in both).
+with the current as well as g_m, so with Lg fixed both modes match near 50 ohm.
+The drawn gate route (M1's gate straps and spines, C_F's plate and the bank's
+plates) carries about 80 fF to vss, the source and mid, about 40 fF more than
+the schematic's estimate, and it moved the match to lower frequencies. The
+fixed C_F was cut from 100 to 50 fF for it, which centres the extracted core
+with worst in-band S11 of -16.7 dB in high-gain mode and -18.0 dB in
+low-power mode (both at ss_hot).
 
 Nothing is self-biased. The mirror and the follower's sink take their bias
 from iref, so there is no start-up to show, and the stability factor mu over
@@ -116,10 +167,10 @@ Budgets
      - Budget
      - Specification
    * - Stage current, high-gain
-     - 4.0 mA at tt
+     - 3.3 mA at tt, within 20% of it at every corner
      - power at most 10 mW, buffer excluded
    * - Stage current, low-power
-     - 1.2 to 1.5 mA at tt
+     - 1.3 to 1.4 mA
      - stretch: at most 3 mW
    * - Buffer current on vddb
      - 5 mA, reported, not counted
@@ -139,9 +190,10 @@ Budgets
      - under 0.6 uA
      - at most 1 uA
    * - Wake-up
-     - bias charge by iref about 130 ns, gate through the Rb bypass, release
-       after 14 cycles with a step of 1.6 mV on vbias at ss, -40 C; about
-       180 ns at tt and 250 to 300 ns at ss_cold
+     - vcas through its 45 kohm feed, about 100 ns at ss, -40 C, with the
+       bias charge by iref alongside, then the gate through the Rb bypass,
+       release after 14 cycles with a step of 1.6 mV on vbias at ss, -40 C;
+       about 130 ns at tt and 230 ns at ss_cold
      - at most 500 ns
 
 Benches
@@ -158,3 +210,29 @@ edge, just inside the wake-up limit. Its final level comes from an AC run at the
 settled awake operating point with byp released (*changed*), and the gap
 between that level and the transient's last 150 ns is held to 0.5 dB by the
 project's own rows.
+
+The supply bench also prints M1's current (read in the source route, so it
+needs no device name) and the buffer's sink current in high-gain mode, and the
+project's own rows hold both within 20% of their typical values. The bench
+reference is a parameter (``iref_bench``), and the S-parameter rows that the
+reference moves are run again at 40 and 60 uA at ss_hot and ff_cold.
+
+Drawn core
+----------
+
+lna_stage, cf_bank and bias_mirror are drawn by layout/draw.py with gdstk.
+The kit's device generators in Magic draw each device cell, and the script
+places, matches and wires them. Each drawn block has a configuration of kind
+analog that runs the whole amplifier's bench with that block extracted and the
+others from their schematics, and the top configuration runs every row with
+all three extracted. Extraction gives capacitance only.
+
+The wire estimates in ip/siewake.spice come in two groups. Wiring inside a
+block is scaled by that block's parameter, which a configuration sets to 0
+once its block is extracted (ip/wires/ holds one file for each case). Routes
+between blocks and to the coils stay in every run, and so does the source
+route's 0.2 nH, which no extraction gives. The blocks are extracted one by
+one, so no route between them is counted twice. The MIM bottom-plate
+estimates belong to the wiring inside the blocks and go with it, because the
+extraction gives the plates' own substrate capacitance. lna_buffer stays a
+schematic and keeps its estimates on its input and output.

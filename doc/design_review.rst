@@ -177,3 +177,101 @@ runs made while the blocks were sized.
        and the next clean CI run took 1305 s. CI prints its time.
      - CI's log.
 
+   * - L1
+     - M1's bias followed the supply. For one 50 uA reference, M1 carried
+       2.94 mA at ss_cold and 5.85 mA at ff_cold (3.85 mA at tt), and the
+       buffer's sink 3.7 to 7.8 mA. The diode sat at Vds = Vgs, M1 at vdd
+       less M2's Vgs, and drain-induced barrier lowering at L = 0.15 um did
+       the rest.
+     - high
+     - A wide-swing cascode mirror: the reference unit sits under a cascode
+       on the same vcas as M2, and the sink under one of its own. From the
+       operating point of the whole amplifier (schematic), M1 carries 3.28 to
+       3.42 mA and the sink 4.9 to 5.1 mA over the five corners.
+     - supply bench at every corner, rows stage_current and sink_current
+       (within 20% of 3.30 and 4.95 mA).
+   * - L2
+     - No netlist gave sa, sb or sd, so diffusion-length stress was in no
+       run. With edge values, M1 rose from 3.85 to 5.16 mA at tt and
+       low-power S11 at ff_cold to -9.97 dB.
+     - high
+     - Two dummies at each end of M1's rows, of the mirror's row and of the
+       bank's switch row, the drawn sa, sb and sd in the schematics, and the
+       ratio set from runs with them (3.30 mA at tt).
+     - The schematic runs carry the drawn values. Magic's extraction gives no
+       sa, sb or sd, so the extracted runs model no stress. That stands in
+       the pending list as a 'tool:' row, and CI runs sp_hg and sp_lp on the
+       schematics with the drawn values at every corner as the stand-in.
+   * - L3
+     - Low-power S21 at ss_hot held only down to -14% of reference current
+       (6.36 dB at 50 uA, 4.52 dB at 40 uA).
+     - medium
+     - The IP accepts 50 uA within 20%. The low-power ratio is now 3 units
+       against 4, and the mirror no longer loses current at the slow corner.
+       At ss_hot and 40 uA, low-power S21 reads 7.75 dB (schematic).
+     - rows s21_hg_iref, nf_hg_iref, s11_hg_iref, s21_lp_iref and
+       s11_lp_iref at 40 and 60 uA, ss_hot and ff_cold.
+   * - L4
+     - No run carried the inductance of the route from M1's source to Ls
+       and the coil's return. 0.2 nH moved low-power S11 at ff_cold from
+       -11.78 to -10.48 dB.
+     - medium
+     - 0.2 nH in the routes between blocks (``l_source_route``), kept in
+       every run, and Ls cut from 1.5 to 1.3 nH. Worst S11 is then -15.5 dB
+       (high-gain) and -17.2 dB (low-power), both at ff_cold (schematic).
+     - sp_hg and sp_lp at every corner (rows s11_hg, s11_lp and the -10 dB
+       budget rows).
+   * - Q1
+     - The changed plan went to one more reader with only the specification
+       and the plan, who built a copy of the amplifier with the kit's devices.
+       With the weak diode at W/L = 1, as the plan then said, M1 kept only
+       0.13 V of Vds at ss, -40 C, 1.62 V and left saturation at ss, 85 C
+       with 60 uA of iref, which cost 1.5 dB of S21 against a higher vcas.
+     - medium
+     - The circuit's diode is W = 1 um, L = 3 um (W/L = 1/3), and the plan
+       now says so. With it M1 keeps at least 86 mV above Vdsat and the
+       reference cascode at least 22 mV over the five corners and 40 to
+       60 uA (operating points of the schematic). The margins still trade
+       against each other with vdd, because the feed is a resistor.
+     - sp_hg and sp_lp at every corner and at both ends of iref.
+   * - Q2
+     - The reference unit is two 2.5 um fingers, so mismatch alone moves M1's
+       current by about 10% (the reader's 24 samples at tt: sigma 8.3%, one
+       sample at +21.6%), past the 20% band that the plan gave the corners.
+     - medium
+     - No change to the circuit. The rows on M1's and the sink's current hold
+       the corners without mismatch, and S21 with mismatch is its own row at
+       every corner. The project's own 24 samples at tt (schematic) gave
+       3.30 mA with a sigma of 0.31 mA, and the plan states it.
+     - s21_hg_mismatch (8 samples at each corner).
+   * - Q3
+     - The buffer's sink cascode shared vcas with M2. Its drain is the output
+       node, so its Cgd put the output swing on M2's gate: S12 of -47 dB
+       against -57 dB with a separate gate, and up to 4.3 dB on S11 at
+       ff, -40 C in the reader's copy.
+     - low
+     - The sink cascode takes vcas through 10 kohm and 1 pF.
+     - sp_hg and sp_lp at every corner.
+   * - Q4
+     - The plan said vcas comes up in a few tens of nanoseconds. 45 kohm on
+       2 pF gives about 100 ns, and until then M2 and the reference cascode
+       carry nothing, so vcas sets the wake-up at the slow corner. The
+       reader's copy still woke in 205 ns (50 uA) and 243 to 262 ns (40 uA)
+       at ss, -40 C.
+     - low
+     - The plan's budget is corrected. The wake benches at ss_cold with
+       40 uA of iref are recorded outside CI with the crossings.
+     - wake_hg and wake_lp at every corner; results/crossings.md.
+   * - Q5
+     - The plan left open whether the MIM bottom-plate estimates of a drawn
+       block go with it (60 fF counted twice on the gate moves S11 at
+       ss, 85 C from -15.5 to -12.1 dB), whether routes between drawn blocks
+       are counted twice, and what lna_buffer, which stays a schematic,
+       carries.
+     - low
+     - The bottom-plate estimates are part of each block's inner wiring and
+       go to zero with it, since the extraction gives the plates' substrate
+       capacitance. Blocks are extracted one by one, so no route is counted
+       twice. lna_buffer has estimates on its input and output in the top
+       level.
+     - sp_hg and sp_lp on the extracted core at every corner.

@@ -92,3 +92,61 @@ CI over its 30-minute aim
    window inside the wake-up limit, and the wake and supply benches use the KLU
    solver, which gave the same waveform to 10 pV in a 60 ns run and took 17%
    less time. The next clean CI run took 1305 s.
+
+Reference switch out of drive in the wide-swing mirror
+   The first wide-swing mirror kept the nfet_01v8 reference switch (W/L = 80,
+   L = 0.5 um). At ss, -40 C its source sat at vbn (0.77 V) with only 0.85 V
+   of gate drive, and it held iref to 39.5 uA, with the pin at 1.43 V and the
+   bench source out of saturation. The old mirror passed 48.7 uA there with
+   the pin at 1.01 V, so it had been short by 2.6% already. The switch is now
+   nfet_01v8_lvt of the same size, which passes 48.6 uA with the pin at
+   0.80 V. Power-down current at ff, 85 C stayed at 0.015 uA.
+
+Cascode bias too low
+   The first cascode bias was a w = 1, l = 1 um diode fed through 45 kohm.
+   It set vcas to 0.93 to 0.98 V, which left the reference unit 0.13 to
+   0.27 V and M1 0.10 to 0.27 V of Vds, and at ss, -40 C the reference unit
+   left saturation. A 3 um long diode sets vcas to 1.07 to 1.23 V, and the
+   reference unit's drain to 0.23 to 0.45 V.
+
+Nodeset stopped ngspice on the extracted core
+   A .nodeset whose value is an expression ({vdd}) on a net that the netlist
+   does not have stops ngspice with a syntax error, where a plain number only
+   warns. In the configurations of kind analog the kit cells come extracted,
+   and their inner nets lose the '#' of the kit's netlist names, and an
+   unlabelled inner net of a drawn block gets a name from its position. The
+   sequencer's latch nodesets now give plain numbers under both spellings,
+   and every inner net that a bench names is labelled in the layout.
+
+Guard ring corners of the kit's MOS generator
+   With met1 asked on all four sides of its guard ring (viagl, viagr, viagt
+   and viagb at 100), Magic's nfet generator drew met1 slivers under 0.14 um
+   and mcons 0.17 um apart at the ring's corners, 8 errors in each DRC deck.
+   The rows now ask met1 on the bottom side only and reach the top side's li
+   from their own strips.
+
+MIM clearance in cf_bank
+   The first cf_bank joined the two units' bottom plates by a met3 bridge
+   across a 1 um gap and landed via stacks beside the plates. Magic asks
+   1.34 um from capm to any other met3 (capm.11, 24 errors) and KLayout
+   1.2 um (capm.2b_a). The second unit is now mirrored, so that the two
+   bottom-plate contacts face each other, and they are joined on met4. Every
+   via stack to a top plate sits 1.5 um from capm.
+
+A top-plate feed across the bottom-plate contact
+   In the first cf_bank, the met4 feed that brought n2 into the second unit's
+   top plate crossed that unit's bottom-plate contact strip, so LVS found n2
+   shorted to the gate. The feeds now enter each top plate from above and
+   below, away from the contact strips.
+
+Gate route detuned the match
+   The first extracted lna_stage carried about 78 fF on the gate (37 fF to
+   vss, 23 fF to the source, 15 fF to mid) against the schematic's 10 fF
+   estimate inside the block. With the whole core extracted, worst in-band
+   S11 went from -17.8 to -12.7 dB in high-gain mode and NF from 3.59 to
+   4.08 dB at ss_hot, and low-power S11 at ss_hot to -13.2 dB. Most of the
+   NF came from the detuned match, not from noise of the wiring. The fixed
+   C_F was cut from 100 to 50 fF (a 4.85 um unit, as in the bank), which
+   brought the extracted core to -16.7 dB and 3.84 dB at ss_hot. A first
+   cut of the gate routing itself, with met1 on the rows' shared ring sides
+   beside the gate straps, carried 108 fF and gave 4.41 dB there.

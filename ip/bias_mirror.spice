@@ -42,10 +42,17 @@ XRcas vcas_feed vcas vss sky130_fd_pr__res_high_po_0p35 l=45
 XMcd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=3
 + ad=0.31 as=0.31 pd=2.62 ps=2.62
 
-* filter Rf, 3 x 110 kohm, with Cf about 1 us
-XRf1 vbn filter1 vss sky130_fd_pr__res_high_po_0p35 l=109.4
-XRf2 filter1 filter2 vss sky130_fd_pr__res_high_po_0p35 l=109.4
-XRf3 filter2 vbias vss sky130_fd_pr__res_high_po_0p35 l=109.4
+* filter Rf, 330 kohm in eight segments, with Cf about 1 us
+* The kit's generator draws lengths on a 10 nm grid, so half the segments are
+* 10 nm longer than the rest, which keeps the 328.2 um in all.
+XRf1 vbn filter1 vss sky130_fd_pr__res_high_po_0p35 l=41.03
+XRf2 filter1 filter2 vss sky130_fd_pr__res_high_po_0p35 l=41.03
+XRf3 filter2 filter3 vss sky130_fd_pr__res_high_po_0p35 l=41.03
+XRf4 filter3 filter4 vss sky130_fd_pr__res_high_po_0p35 l=41.03
+XRf5 filter4 filter5 vss sky130_fd_pr__res_high_po_0p35 l=41.02
+XRf6 filter5 filter6 vss sky130_fd_pr__res_high_po_0p35 l=41.02
+XRf7 filter6 filter7 vss sky130_fd_pr__res_high_po_0p35 l=41.02
+XRf8 filter7 vbias vss sky130_fd_pr__res_high_po_0p35 l=41.02
 
 * filter Cf, 3 pF in four units, bottom plates on vss
 * A MIM side may not exceed 30 um.

@@ -27,8 +27,14 @@ XCout out source sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
 * On the mirror's vcas, so the sink's own Vds matches the reference unit's
 * and its current no longer follows the supply. About 0.35 V of headroom is
 * left under the follower's source at ss, -40 C.
-XMsink_cascode source vcas sink vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
+XMsink_cascode source cascode_gate sink vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=49.5 as=51.15 pd=319.8 ps=335.46
+
+* the cascode's gate through 10 kohm and 1 pF
+* The cascode's drain is the output node, and its Cgd would otherwise put the
+* output swing on vcas and so on M2's gate.
+XRcascode vcas cascode_gate vss sky130_fd_pr__res_high_po_0p35 l=10.5
+XCcascode cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * sink, 100 mirror units in one device
 * 5 mA in high-gain mode, a third of that in low-power mode. The buffer is not

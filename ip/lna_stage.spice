@@ -8,16 +8,25 @@
 XCb1 lgin rfin sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 XCb2 lgin rfin sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-* fixed C_F, about 100 fF
+* fixed C_F, about 50 fF, the bank's unit
 * Sets Re(Zin) near 50 ohm in low-power mode; cf_bank adds the rest in high-gain mode.
-XCf gate vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* The drawn gate route adds about 40 fF more than the schematic's estimate,
+* which this unit was cut by, from 100 fF.
+XCf gate vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* M1, 144 x 2.5 um lvt at minimum length, two dummies at each end
+* M1, 144 x 2.5 um lvt at minimum length, four rows of 36 fingers
 * 4 mA gives gm/ID near 15 (ID/W 11 uA/um) and f_T near 35 GHz; Cgs about 230 fF.
 * Short fingers keep the gate resistance low, and the mirror's units are pairs
-* of the same finger. Inner strips 0.33 um, 72 drain and 73 source strips.
-XM1 mid gate source vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.15 nf=144
-+ ad=59.4 as=60.225 pd=407.52 ps=413.1 sa=1.27 sb=1.27 sd=0.33
+* of the same finger. Each row has two dummies at each end and inner strips of
+* 0.33 um, 18 drain and 19 source strips.
+XM1a mid gate source vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=36
++ ad=14.85 as=15.675 pd=101.88 ps=107.54 sa=1.27 sb=1.27 sd=0.33
+XM1b mid gate source vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=36
++ ad=14.85 as=15.675 pd=101.88 ps=107.54 sa=1.27 sb=1.27 sd=0.33
+XM1c mid gate source vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=36
++ ad=14.85 as=15.675 pd=101.88 ps=107.54 sa=1.27 sb=1.27 sd=0.33
+XM1d mid gate source vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=36
++ ad=14.85 as=15.675 pd=101.88 ps=107.54 sa=1.27 sb=1.27 sd=0.33
 
 * M2 cascode, half of M1's width
 * Its gate comes from the mirror's cascode bias, so M1's Vds follows the

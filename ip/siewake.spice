@@ -49,7 +49,9 @@ XRd drain vdd vss sky130_fd_pr__res_high_po_5p73 l=5.77
 * Port nets of each block, and the MIM bottom plates that face the substrate
 * (2% of the MIM), which the kit's MIM model leaves out.
 Cw_rfin rfin vss {wire_stage*65f}
-Cw_gate gate vss {wire_stage*10f + wire_bank*8f}
+* The gate's share follows the drawn lna_stage, whose extraction gives
+* about 75 fF on the gate.
+Cw_gate gate vss {wire_stage*60f + wire_bank*8f}
 Cw_source source vss {wire_stage*15f}
 Cw_drain drain vss {wire_stage*15f}
 Cw_vcas_bias vbias vss {wire_mirror*10f + wire_stage*5f}
@@ -64,6 +66,10 @@ Cr_drain drain vss 30f
 Cr_tank vdd vss 35f
 Cr_vbn vbn vss 20f
 Cr_vcas vcas vss 20f
+
+* the buffer stays a schematic: its output to the pin, and its input
+Cw_buffer_out rfout vss 20f
+Cw_buffer_in drain vss 10f
 
 * source route, M1's source to Ls and the coil's return
 * No extraction gives inductance, so this estimate stays in every run.

@@ -11,21 +11,22 @@ rfin --Cb--Lg-+--gate--+                      Ld || Ct || Rd          |
    (50 ohm)   |        |                           |                 |
            cf_bank    M1 ==== M2 (cascode) ----- drain ---------- lna_buffer ---- rfout (50 ohm)
          (mode, mode_b)|       |                                     |
-                      Ls      vcas (en_b)                          (en_b)
+                      Ls      vcas                                (en_b)
                        |
                       vss
 iref --> bias_mirror (ratio by mode_b, Rf/Cf low-pass, bypass by byp) --vbias--Rb--> gate
+                     (cascode bias) --vcas--> M2 gate, buffer sink cascode
 clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, buffer
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| lna_stage | ip/lna_stage.spice | M1 (144 x 2.5 um nfet_01v8_lvt), cascode M2, fixed C_F, DC block Cb, Rb with its bypass, cascode-gate switch, decoupling and clamp |
+| lna_stage | ip/lna_stage.spice | M1 (144 x 2.5 um nfet_01v8_lvt with dummies), cascode M2, fixed C_F, DC block Cb, Rb with its bypass, cascode-gate decoupling |
 | cf_bank | ip/cf_bank.spice | two 50 fF MIM units, each switched to ground by an nfet whose drain is pulled to the inverted select when off |
-| bias_mirror | ip/bias_mirror.spice | iref switch, diode of M1's fingers with low-power units, Rf/Cf filter and its bypass, power-down clamps |
-| lna_buffer | ip/lna_buffer.spice | nfet source follower on vddb with a pfet header, current sink from the mirror, 4.5 pF output coupling |
+| bias_mirror | ip/bias_mirror.spice | iref switch, wide-swing reference of M1's fingers with low-power units in one common-centroid row, cascode bias vcas, Rf/Cf filter and its bypass, power-down clamps |
+| lna_buffer | ip/lna_buffer.spice | nfet source follower on vddb with a pfet header, cascoded current sink from the mirror, 4.5 pF output coupling |
 | lna_ctrl | rtl/lna_ctrl.sv | wake-up and mode sequencer, synthesised by `make ctrl` to sky130_fd_sc_hd cells in build/ctrl/lna_ctrl.spice |
-| siewake | ip/siewake.spice | top level: blocks, lumped coils (Q = 10 at 2.44 GHz), tank MIM and damping resistor, wire-load estimates |
+| siewake | ip/siewake.spice | top level: blocks, lumped coils (Q = 10 at 2.44 GHz), tank MIM and damping resistor, wire-load estimates, source route inductance |
 
 ## Ports
 
@@ -33,7 +34,7 @@ clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, 
 |---|---|---|
 | rfin | input | RF input from a 50 ohm source, DC-blocked inside |
 | rfout | output | buffer output, AC-coupled, into a 50 ohm load |
-| iref | input | 50 uA reference current sunk into the mirror, opened in power-down |
+| iref | input | 50 uA reference current (40 to 60 uA accepted) sunk into the mirror at about 0.6 to 0.8 V, opened in power-down |
 | pd | input | power-down, high is off, asynchronous |
 | hg | input | mode, high is high-gain, low is low-power |
 | clk | input | 32 MHz reference clock of the sequencer |
