@@ -8,7 +8,7 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 CTRL_PORTS := clk pd hg en en_b byp mode mode_b
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl layout venv tables test tt signoff crossings
+.PHONY: all ctrl layout plots venv tables test tt signoff crossings
 
 all: venv ctrl layout
 
@@ -26,6 +26,14 @@ build/ctrl/lna_ctrl.spice: build/ctrl/lna_ctrl.json rtl/to_spice.py
 # Drawn core: lna_stage, cf_bank and bias_mirror, with Magic's device generators
 layout: venv
 	$(VENV_PYTHON) layout/draw.py --out build/layout
+
+# pictures of the drawn blocks for the docs, committed
+DRAWN := lna_stage cf_bank bias_mirror
+
+plots: layout
+	for block in $(DRAWN); do \
+		klayout -zz -r layout/plot.py -rd gds=build/layout/$$block.gds -rd png=doc/layout/$$block.png || exit 1; \
+	done
 
 # Python environment for the post scripts, the sizing tables and the tests
 VENV := build/venv
@@ -50,11 +58,11 @@ test: venv ctrl
 # figures at the typical corner, every bench
 BENCHES := sp_hg sp_lp supply wake_hg wake_lp
 
-tt: venv ctrl
+tt: venv ctrl layout
 	for bench in $(BENCHES); do signoff sim signoff/siewake.toml $$bench --corner tt || exit 1; done
 
 # the whole sign-off, as CI runs it
-signoff: venv ctrl
+signoff: venv ctrl layout
 	signoff run signoff/siewake.toml
 
 # each block's shortest bench at the crossings of the specification's ranges,

@@ -43,7 +43,7 @@ Blocks
        (two of M2's fingers) on ``vcas`` over the reference unit, two more
        units switched in by ``mode_b``, all three units in one row with a
        common centroid and two dummies at each end. Cascode bias ``vcas``
-       from a weak diode fed through 45 kohm and a pfet switch from vdd. Rf
+       from a weak diode fed through 15 kohm and a pfet switch from vdd. Rf
        (330 kohm) and Cf (3 pF) with a 10 um bypass switch on ``byp``, clamps
        of vbn, vbias and vcas on ``en_b``. A unit is two of M1's fingers.
        (*changed*: the reference was a plain diode)
@@ -86,9 +86,12 @@ clk on A and the inverted pd on B.
 
 When pd falls, ``en`` rises at once and ``byp`` stays high, so iref charges
 vbn, Cf, the gate and Cb with Rf and Rb shorted. ``vcas`` comes up through its
-45 kohm feed onto 2 pF, with a time constant near 100 ns, and until it does
-neither the reference cascode nor M2 conducts, so ``vcas`` rather than the
-charge of the bias path sets the wake-up at the slow corners. ``byp`` is pd ORed with
+15 kohm feed onto about 4 pF (its decoupling, M2's gate and the sink
+cascode's filter), and until it does neither the reference cascode nor M2
+conducts. vbn overshoots meanwhile, because iref has nowhere to go, and the
+bias then settles from above. With a 45 kohm feed ``vcas`` took 300 ns to
+come within 0.1 V of its value at ss, 85 C, which set the wake-up there
+(*changed*). ``byp`` is pd ORed with
 the register ``byp_q``. Two flip-flops synchronise the release and a count of
 twelve gated-clock cycles then clears ``byp_q``, about 400 to 470 ns after pd
 falls (*changed*: the plan counted eight). The gate side of the bias path
@@ -110,12 +113,13 @@ The plain diode of the first design sat at Vds = Vgs while M1 sat at vdd less
 M2's Vgs, and drain-induced barrier lowering at L = 0.15 um turned that into
 a 2:1 spread of M1's current (2.9 mA at ss_cold to 5.9 mA at ff_cold). The
 buffer's sink has its own cascode on ``vcas`` for the same reason. ``vcas`` is
-the Vgs of a weak diode (nfet_01v8, W = 1 um, L = 3 um) fed from vdd through
-45 kohm, which leaves the reference unit, M1 and the sink 0.2 to 0.45 V of Vds
-over the corners. Its exact value does not set the ratio, because the three
-see it alike, but it moves with vdd, so the margins trade against each other:
-M1 keeps at least 86 mV above its Vdsat (ss_hot with 60 uA of iref) and the
-reference cascode at least 22 mV (ff_hot with 40 uA). The sink's cascode
+the Vgs of a weak diode (nfet_01v8, W = 1 um, L = 1.3 um) fed from vdd
+through 15 kohm, which leaves the reference unit, M1 and the sink 0.2 to
+0.45 V of Vds over the corners. Its exact value does not set the ratio,
+because the three see it alike, but it moves with vdd (1.04 to 1.21 V), so
+the margins trade against each other. Over the five corners and 40 to 60 uA
+of iref, M1 keeps at least 68 mV above its Vdsat, the sink 39 mV (both at
+ss with 60 uA) and the reference cascode 37 mV (ff_hot with 40 uA). The sink's cascode
 takes vcas through 10 kohm and 1 pF, because its drain is the output node and
 its Cgd would otherwise put the output swing on M2's gate.
 
@@ -190,8 +194,8 @@ Budgets
      - under 0.6 uA
      - at most 1 uA
    * - Wake-up
-     - vcas through its 45 kohm feed, about 100 ns at ss, -40 C, with the
-       bias charge by iref alongside, then the gate through the Rb bypass,
+     - vcas through its 15 kohm feed, with the bias charge by iref
+       alongside, then the gate through the Rb bypass,
        release after 14 cycles with a step of 1.6 mV on vbias at ss, -40 C;
        about 130 ns at tt and 230 ns at ss_cold
      - at most 500 ns

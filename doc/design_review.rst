@@ -8,12 +8,18 @@ cases (S1 and S2), which were then run on the circuits. Once the circuits
 changed the plan, the plan as built (the Architecture page) went to one more
 reader with only the specification. That reader simulated a copy of the
 amplifier of its own making with the kit's devices, not the project's netlists,
-and its findings are P1 to P5. The table keeps each finding with its failing
-case, its severity, the fix and what covers it now. The project's figures in
-the fix and coverage columns are from the schematic. Figures of the
-specification's rows come from the clean CI run of commit 4a8eb52, and device
-figures, such as a switch's resistance or a bias current, from single-bench
-runs made while the blocks were sized.
+and its findings are P1 to P5. The landed circuit was then read and run by
+single benches at the corners and at the crossings of the specification's
+ranges (L1 to L4 are its repairs to the analog blocks). The repairs changed
+the bias, and the changed plan went to another reader with only the
+specification and the plan, who again built a copy of its own (Q1 to Q5).
+
+The table keeps each finding with its failing case, its severity, the fix and
+what covers it now. The failing cases are as each reader found them. The
+project's figures in the fix column are from the schematic unless they say
+extracted, and device figures, such as a switch's resistance or a bias
+current, come from single-bench runs made while the blocks were sized. The
+README gives the rows' figures and the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +49,11 @@ runs made while the blocks were sized.
        an open via in a drawn block would still pass every RF row.
      - high
      - Each drawn block gets a kind-analog configuration and its layout key.
-     - Not built yet: lands with the layout. The three layouts stand in the
-       pending list.
+     - signoff/lna_stage.toml, signoff/cf_bank.toml and
+       signoff/bias_mirror.toml (DRC, LVS, extraction and one row each at
+       every corner), and the layout keys in signoff/siewake.toml, so every
+       row there runs on the extracted core. A drain strip's missing via in
+       cf_bank (tests/faults/bank_drain_via_missing.patch) fails LVS.
    * - R3
      - The follower's gate sits at vdd through Ld, so after power-down entry it
        keeps charging its output, 0.31 uA at 1 us at 85 C.
@@ -130,7 +139,10 @@ runs made while the blocks were sized.
      - ip/siewake.spice splits each estimate into wiring inside a block
        (scaled by that block's parameter, zero once drawn) and routes between
        blocks and to the coils, which stay in every run.
-     - Not built yet: the extracted runs come with the layout (pending).
+     - Every run of signoff/siewake.toml, with the three blocks extracted
+       and their inner estimates at zero (ip/wires/core_drawn.spice), keeps
+       the routes. Each block's own configuration keeps the other blocks'
+       inner estimates too.
    * - P1
      - The plan did not say what the reference does in power-down. An ideal
        47.5 uA source into the open iref switch at ff, 85 C drove its drain to
@@ -228,11 +240,13 @@ runs made while the blocks were sized.
        0.13 V of Vds at ss, -40 C, 1.62 V and left saturation at ss, 85 C
        with 60 uA of iref, which cost 1.5 dB of S21 against a higher vcas.
      - medium
-     - The circuit's diode is W = 1 um, L = 3 um (W/L = 1/3), and the plan
-       now says so. With it M1 keeps at least 86 mV above Vdsat and the
-       reference cascode at least 22 mV over the five corners and 40 to
-       60 uA (operating points of the schematic). The margins still trade
-       against each other with vdd, because the feed is a resistor.
+     - The circuit's diode is now W = 1 um, L = 1.3 um on a 15 kohm feed
+       (see Q4), and the plan says so. M1 keeps at least 68 mV above Vdsat,
+       the sink 39 mV and the reference cascode 37 mV over the five corners
+       and 40 to 60 uA (operating points of the schematic). The margins
+       still trade against each other with vdd, because the feed is a
+       resistor; a feed from a copy of iref would end that and is not
+       built.
      - sp_hg and sp_lp at every corner and at both ends of iref.
    * - Q2
      - The reference unit is two 2.5 um fingers, so mismatch alone moves M1's
@@ -259,8 +273,12 @@ runs made while the blocks were sized.
        reader's copy still woke in 205 ns (50 uA) and 243 to 262 ns (40 uA)
        at ss, -40 C.
      - low
-     - The plan's budget is corrected. The wake benches at ss_cold with
-       40 uA of iref are recorded outside CI with the crossings.
+     - The extracted core showed it at ss_hot, where low-power wake-up took
+       348 ns and vcas came within 0.1 V of its value only after 300 ns
+       (45 kohm onto about 4 pF). The feed is now 15 kohm with a W/L = 1/1.3
+       diode, which brought that case to 229 ns. The plan's budget is
+       corrected, and the wake benches at ss_cold with 40 uA of iref are
+       recorded outside CI with the crossings.
      - wake_hg and wake_lp at every corner; results/crossings.md.
    * - Q5
      - The plan left open whether the MIM bottom-plate estimates of a drawn

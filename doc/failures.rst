@@ -150,3 +150,15 @@ Gate route detuned the match
    brought the extracted core to -16.7 dB and 3.84 dB at ss_hot. A first
    cut of the gate routing itself, with met1 on the rows' shared ring sides
    beside the gate straps, carried 108 fF and gave 4.41 dB there.
+
+Slow cascode bias at wake-up
+   With the whole core extracted, low-power wake-up at ss, 85 C took 348 ns
+   (high-gain 322 ns), against 217 ns on the schematic at ss, -40 C. vcas
+   carries about 4 pF (its 2 pF decoupling, M2's gate, the sink cascode's
+   1 pF filter and the extraction's share) and came up through 45 kohm: 0.44 V
+   at 100 ns and within 0.1 V of its final 1.09 V only after 300 ns. Until
+   then M2 and the reference cascode carry nothing, vbn overshot to 0.93 V,
+   and at release vbias was still 6 mV above vbn, so the tone stayed 0.38 dB
+   above its settled level. The feed is now 15 kohm and the diode W/L = 1/1.3,
+   which gives vcas 1.04 to 1.21 V over the corners, and that case wakes in
+   229 ns with the last 150 ns 0.21 dB below the settled level.

@@ -32,14 +32,16 @@ XMe1 extra vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
 XMe2 extra vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
 + ad=0.825 as=1.65 pd=5.66 ps=11.32 sa=3.19 sb=1.27 sd=0.33
 
-* cascode bias: a weak diode fed from vdd
-* vcas sits about 0.3 V of overdrive above the cascodes' Vgs, which leaves
-* the reference unit, M1 and the buffer's sink about 0.3 V of Vds. The exact
-* value does not set the ratio, because all three see it alike.
+* cascode bias: a weak diode fed from vdd through 15 kohm
+* vcas leaves the reference unit, M1 and the buffer's sink 0.2 to 0.45 V of
+* Vds. The exact value does not set the ratio, because all three see it
+* alike. The feed is 15 kohm, not more, because vcas carries about 4 pF
+* (its decoupling, M2's gate and the sink cascode's filter) and must be up
+* within about 100 ns of the pd edge.
 XMcas_switch vcas_feed en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 + ad=0.31 as=0.31 pd=2.62 ps=2.62
-XRcas vcas_feed vcas vss sky130_fd_pr__res_high_po_0p35 l=45
-XMcd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=3
+XRcas vcas_feed vcas vss sky130_fd_pr__res_high_po_0p35 l=15
+XMcd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.3
 + ad=0.31 as=0.31 pd=2.62 ps=2.62
 
 * filter Rf, 330 kohm in eight segments, with Cf about 1 us

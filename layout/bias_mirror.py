@@ -10,7 +10,7 @@ from parts import kit_devices, label, place, rect, shapes, snap, stack, via
 # 10 nm, so the lower four are 41.03 and the upper four 41.02.
 RF_ROWS = 4
 RF_PITCH = 0.83
-RCAS_L = 45.0
+RCAS_L = 15.0
 
 # capm keeps 1.34 um from any met3 that is not its own plate
 CAPM_CLEAR = 1.5
@@ -25,7 +25,7 @@ DEVICES = {
     "ref_cascode": (NFET, {"w": 5.0, "l": 0.15, "nf": 2, **GUARD}),
     "lvt_switch": (LVT, {"w": 5.0, "l": 0.15, "nf": 2, **GUARD}),
     "clamp": (NFET, {"w": 1.0, "l": 0.15, "nf": 1, **GUARD}),
-    "cas_diode": (NFET, {"w": 1.0, "l": 3.0, "nf": 1, **GUARD}),
+    "cas_diode": (NFET, {"w": 1.0, "l": 1.3, "nf": 1, **GUARD}),
     "cas_switch": ("sky130_fd_pr__pfet_01v8", {"w": 1.0, "l": 0.5, "nf": 1, **GUARD}),
     "filter_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 19.3, "l": 19.3}),
     "filter_res_long": ("sky130_fd_pr__res_high_po_0p35", {"l": 41.03, "nx": RF_ROWS, "guard": 0}),

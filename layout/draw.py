@@ -15,9 +15,13 @@ BLOCKS = ["lna_stage", "cf_bank", "bias_mirror"]
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("blocks", nargs="*", default=BLOCKS, choices=BLOCKS)
+    parser.add_argument("blocks", nargs="*", default=BLOCKS)
     parser.add_argument("--out", default="build/layout")
     args = parser.parse_args()
+
+    unknown = [name for name in args.blocks if name not in BLOCKS]
+    if unknown:
+        parser.error(f"no such block: {' '.join(unknown)}")
 
     for name in args.blocks:
         folder = os.path.join(args.out, name)

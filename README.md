@@ -67,29 +67,32 @@ The power-down current leaves out the junction leakage of the sequencer's standa
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine with the tools below. Each builds a Python environment in build/venv and synthesises the sequencer first.
+Two commands do all the set-up on a fresh machine with the tools below. Each builds a Python environment in build/venv, synthesises the sequencer and draws the core first.
 
-    make tt      # the main job: every bench at the typical corner
+    make tt      # the main job: every bench at the typical corner, on the extracted core
     make test    # the tests: measurement code and the sequencer's sequences
 
-`make signoff` runs the whole sign-off as CI does, at every corner, and `.ci/run` is CI itself.
+`make signoff` runs the top configuration at every corner, and `.ci/run` is CI itself, which runs every configuration in signoff/. `make layout` draws the core into build/layout/, `make plots` renders doc/layout/, and `make crossings` runs the crossings of the specification's ranges outside CI and writes results/crossings.md.
 
 The project needs these tools on the machine:
 
-- `signoff`, the project's sign-off command. It runs the benches at every corner and holds each figure to the specification. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+- `signoff`, the project's sign-off command. It runs the benches at every corner and holds each figure to the specification, and for each drawn block it runs DRC, LVS and extraction. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45, Yosys with read_slang built in, and Icarus Verilog.
+- Magic, Netgen and KLayout, which `signoff` uses for DRC, LVS and extraction, and which `make layout` and `make plots` use for the kit's device generators and the pictures.
 - The sky130A kit under `$PDK_ROOT`.
-- python3 with venv. numpy, scipy, scikit-rf and pytest come from PyPI. Every package that the specification names is served here. gdstk, named for the layout, is not used yet.
+- python3 with venv. numpy, scipy, scikit-rf, gdstk and pytest come from PyPI. Every package that the specification names is served here.
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
-| ip/ | hand-written SPICE subcircuits, one block a file, and the top level |
+| ip/ | hand-written SPICE subcircuits, one block a file, the top level, and the wire-estimate settings of each configuration (ip/wires/) |
+| layout/ | the gdstk script of the drawn core (one file a block) and its renderer |
 | rtl/ | the sequencer in SystemVerilog, its Yosys script and the netlister to SPICE |
-| benches/ | ngspice decks of the benches, their shared fixture and post scripts |
+| benches/ | ngspice decks of the benches, their shared fixture, post scripts, and the configuration of the crossings |
 | siewake/ | measurement code: S-parameters, mu, noise figure, envelope settling |
 | sizing/ | gm/ID tables of nfet_01v8 and nfet_01v8_lvt at tt, and their generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| results/ | records made outside CI, each with the command that made it |
 | tests/ | tests, planted faults and test inputs |
-| doc/ | design review and design failures |
+| doc/ | architecture, design review, design failures and the layout pictures |
