@@ -66,11 +66,21 @@ signoff: venv ctrl layout
 	signoff run signoff/siewake.toml
 
 # each block's shortest bench at the crossings of the specification's ranges,
-# outside CI; the table is committed with the command that made it
+# and the wake-up at the low end of iref, outside CI; the tables are committed
+# with the commands that made them
 CROSSINGS := sp_hg sp_lp supply
 
 crossings: venv ctrl layout
 	signoff sim benches/crossings.toml $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim signoff/siewake.toml wake_hg wake_lp --corner ss_cold --at iref_bench=40u \
+		--samples 0 --out build/crossings_iref
 	{ echo "# Crossings of the specification's ranges"; echo; \
-	  echo "Made by \`make crossings\` (signoff sim benches/crossings.toml $(CROSSINGS)) on $$(date -u +%Y-%m-%d)."; \
-	  echo; cat build/crossings/spec/table.md; } > results/crossings.md
+	  echo "Made by \`make crossings\` on $$(date -u +%Y-%m-%d), on the extracted core: lna_stage, cf_bank and"; \
+	  echo "bias_mirror from their layouts, the buffer, the sequencer and the bench drivers from SPICE,"; \
+	  echo "which is why signoff calls each row met on the schematic."; echo; \
+	  echo "## Each block's shortest bench at the crossings"; echo; \
+	  echo "\`signoff sim benches/crossings.toml $(CROSSINGS) --samples 0\`"; echo; \
+	  cat build/crossings/spec/table.md; echo; \
+	  echo "## Wake-up with 40 uA of iref at ss_cold"; echo; \
+	  echo "\`signoff sim signoff/siewake.toml wake_hg wake_lp --corner ss_cold --at iref_bench=40u --samples 0\`"; echo; \
+	  cat build/crossings_iref/spec/table.md; } > results/crossings.md

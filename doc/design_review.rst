@@ -42,8 +42,8 @@ README gives the rows' figures and the run that made them.
        power-down. The kit's standard-cell SPICE has no junction areas, so the
        bench leaves out the cells' junction leakage. The kit's Liberty at ff,
        100 C, 1.95 V sums the sequencer's 33 cells to 0.26 uA, which the
-       1 uA limit still holds with the 0.16 uA that the bench reads at
-       ff_hot.
+       1 uA limit still holds with the 0.015 uA that the bench reads at
+       ff_hot on the extracted core.
    * - R2
      - The configuration of kind models simulates whatever netlist it names, so
        an open via in a drawn block would still pass every RF row.
@@ -152,7 +152,7 @@ README gives the rows' figures and the run that made them.
        own supply, so in power-down its output rises to that supply and the
        current stops. The supply bench counts the current into the pin in
        ipd.
-     - supply bench at every corner (ipd, 0.16 uA at ff_hot).
+     - supply bench at every corner (ipd, 0.015 uA at ff_hot, extracted core).
    * - P2
      - The MIM spread with its edge term (-11.6 to +12.2%) moves the tank by
        -4.7 to +5.5% and costs up to 1.4 dB at 2.44 GHz, over the 1 dB that

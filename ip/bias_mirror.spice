@@ -64,9 +64,9 @@ XCf3 vbias vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 XCf4 vbias vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 
 * Rf bypass, 10 um lvt
-* lvt, since its source sits at the diode voltage. Strong, because it carries
-* the gate side's charging current through Rb: at 2 um, vbias still lagged the
-* diode node by 5 mV at release at ss, -40 C, and the rest then settled through
+* lvt, since its source sits at vbn. Strong, because it carries
+* the gate side's charging current through Rb: at 2 um, vbias still lagged
+* vbn by 5 mV at release at ss, -40 C, and the rest then settled through
 * Rf with Cf and Cb, over microseconds.
 XMbyp vbn byp vbias vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.65 as=3.1 pd=10.66 ps=21.24
