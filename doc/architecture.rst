@@ -197,7 +197,7 @@ Budgets
      - vcas through its 15 kohm feed, with the bias charge by iref
        alongside, then the gate through the Rb bypass,
        release after 14 cycles with a step of 1.6 mV on vbias at ss, -40 C;
-       about 130 ns at tt and 230 ns at ss_cold
+       about 160 ns at tt and 250 ns at ss_cold on the extracted core
      - at most 500 ns
 
 Benches
@@ -229,7 +229,11 @@ The kit's device generators in Magic draw each device cell, and the script
 places, matches and wires them. Each drawn block has a configuration of kind
 analog that runs the whole amplifier's bench with that block extracted and the
 others from their schematics, and the top configuration runs every row with
-all three extracted. Extraction gives capacitance only.
+all three extracted. Extraction gives capacitance only. lna_stage takes
+4887 um2, with M1 in four rows of 36 fingers and M2 stacked on them, the Cb
+pair on one side and the cascode decoupling on the other. cf_bank takes
+1067 um2 and bias_mirror 3395 um2, most of it Cf's four units and Rf's eight
+segments (areas from signoff's figures).
 
 The wire estimates in ip/siewake.spice come in two groups. Wiring inside a
 block is scaled by that block's parameter, which a configuration sets to 0

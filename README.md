@@ -44,26 +44,47 @@ clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, 
 
 ## Results
 
-Every figure below comes from the transistor netlists (schematic) with estimated wire loads. No block is drawn or extracted yet. The figures were printed by `signoff run signoff/siewake.toml` in the clean CI run (`.ci/run`) of commit 4a8eb52 on 2026-12-24, at the typical corner and the four extremes of process, supply and temperature. The worst corner is named beside its figure.
+The figures below were printed by the clean CI run (`.ci/run`, 861 s) of commit 0cc15fe on 2026-12-24, at the typical corner and the four extremes of process, supply and temperature. The extracted columns come from `signoff run signoff/siewake.toml`, in which lna_stage, cf_bank and bias_mirror are simulated from their extracted layouts (capacitance only) and lna_buffer, the sequencer and the bench drivers from SPICE, with the estimated routes between blocks and to the coils. The schematic column comes from the same CI run's `signoff sim ... --schematic`, in which every block is a schematic with estimated wire loads and the drawn sa, sb and sd, which the extraction leaves out. The worst corner is named beside its figure.
 
-| Figure | Specification | tt | Worst of five corners |
-|---|---|---|---|
-| S21 at 2.44 GHz, high-gain | at least 10 dB | 15.61 dB | 13.35 dB (ss_hot) |
-| S21, high-gain, 8 mismatch samples a corner | at least 10 dB | | 13.08 dB (ss_hot) |
-| NF at 2.44 GHz, high-gain | at most 4.5 dB | 2.64 dB | 3.69 dB (ss_hot) |
-| Worst S11, 2.40 to 2.48 GHz, high-gain | at most -8 dB | -23.5 dB | -12.7 dB (ff_cold) |
-| Least mu, 0.1 to 10 GHz, high-gain | at least 1 | 1.012 | 1.006 (ff_cold) |
-| S21 at 2.44 GHz, low-power | at least 5 dB | 10.85 dB | 6.35 dB (ss_hot) |
-| Worst S11, 2.40 to 2.48 GHz, low-power | at most -8 dB | -25.7 dB | -11.8 dB (ff_cold) |
-| Least mu, 0.1 to 10 GHz, low-power | at least 1 | 1.026 | 1.010 (ff_cold) |
-| Power, high-gain, buffer excluded | at most 10 mW at tt | 6.89 mW | |
-| Power, low-power, buffer excluded (stretch) | at most 3 mW at tt | 2.46 mW | |
-| Power-down current, clock running, worse mode | at most 1 uA | 0.006 uA | 0.160 uA (ff_hot) |
-| Wake-up to within 1 dB, high-gain | at most 500 ns | 128 ns | 241 ns (ss_cold) |
-| Wake-up to within 1 dB, low-power | at most 500 ns | 135 ns | 248 ns (ss_cold) |
-| Tone gain of the whole circuit, high-gain, transient | at least 10 dB | 15.52 dB | 13.16 dB (ss_hot) |
+| Figure | Specification | tt, extracted | Worst of five, extracted | Worst of five, schematic |
+|---|---|---|---|---|
+| S21 at 2.44 GHz, high-gain | at least 10 dB | 16.26 dB | 13.86 dB (ss_hot) | 14.44 dB (ss_hot) |
+| S21, high-gain, 8 mismatch samples a corner | at least 10 dB | | 13.12 dB (ss_hot) | |
+| NF at 2.44 GHz, high-gain | at most 4.5 dB | 2.83 dB | 3.87 dB (ss_hot) | 3.62 dB (ss_hot) |
+| Worst S11, 2.40 to 2.48 GHz, high-gain | at most -8 dB | -21.6 dB | -16.2 dB (ss_hot) | -15.1 dB (ff_cold) |
+| Least mu, 0.1 to 10 GHz, high-gain | at least 1 | 1.013 | 1.009 (ff_cold) | 1.009 (ff_cold) |
+| S21 at 2.44 GHz, low-power | at least 5 dB | 11.49 dB | 8.69 dB (ss_hot) | 9.50 dB (ss_hot) |
+| Worst S11, 2.40 to 2.48 GHz, low-power | at most -8 dB | -19.6 dB | -17.9 dB (ss_hot) | -17.4 dB (ff_cold) |
+| Least mu, 0.1 to 10 GHz, low-power | at least 1 | 1.023 | 1.015 (ff_cold) | 1.016 (ff_cold) |
+| Power, high-gain, buffer excluded | at most 10 mW at tt | 5.58 mW | | |
+| Power, low-power, buffer excluded (stretch) | at most 3 mW at tt | 2.21 mW | | |
+| Power-down current, clock running, worse mode | at most 1 uA | 0.006 uA | 0.015 uA (ff_hot) | |
+| Wake-up to within 1 dB, high-gain | at most 500 ns | 159 ns | 251 ns (ss_cold) | |
+| Wake-up to within 1 dB, low-power | at most 500 ns | 159 ns | 232 ns (ss_cold) | |
+| Tone gain of the whole circuit, high-gain, transient | at least 10 dB | 16.17 dB | 13.69 dB (ss_hot) | |
+| M1's current, high-gain (own row: within 20% of tt) | | 3.05 mA | 2.92 to 3.29 mA | |
+| Buffer sink current, high-gain (own row: within 20% of tt) | | 5.38 mA | 5.12 to 5.74 mA | |
 
-The power-down current leaves out the junction leakage of the sequencer's standard cells, whose kit netlists carry no junction areas. The kit's Liberty at ff, 100 C, 1.95 V puts those 33 cells at 0.26 uA (the mean of its leakage states), so the total stays near 0.42 uA. The model's agreement and IIP3, the sequencer's own bench and flow, and the layouts are not built yet and stand in signoff/pending.
+At both ends of the accepted reference current (40 and 60 uA) at ss_hot and ff_cold, the extracted core gives high-gain S21 of at least 13.02 dB, NF of at most 4.13 dB and S11 of at most -14.9 dB, and low-power S21 of at least 6.77 dB and S11 of at most -16.7 dB (all at ss_hot with 40 uA).
+
+Each drawn block also has its own configuration, which runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction on that block and simulates its row with the other blocks from their schematics. All three ended SIGNOFF PASS in the same CI run.
+
+| Block | Area | Row, with the block extracted | tt | Worst of five |
+|---|---|---|---|---|
+| lna_stage | 4887 um2 | NF at 2.44 GHz, high-gain, at most 4.5 dB | 2.90 dB | 3.99 dB (ss_hot) |
+| cf_bank | 1067 um2 | worst S11, high-gain, at most -8 dB | -28.4 dB | -15.2 dB (ff_cold) |
+| bias_mirror | 3395 um2 | S21 at 2.44 GHz, low-power, at least 5 dB | 12.68 dB | 10.10 dB (ff_hot) |
+
+The three blocks add up to 9349 um2. doc/layout/ has a picture of each. The crossings of the specification's ranges (slow transistors at 1.98 V, fast ones at 1.62 V, passives against transistors) and the wake-up with 40 uA of iref at ss_cold were run outside CI by `make crossings`, and results/crossings.md holds them. Every row was met there.
+
+Known limits of these figures:
+
+- The extraction gives no diffusion-length stress (sa, sb, sd), so the extracted runs see M1 and the mirror's units without it. The schematic column carries it.
+- M1's gate resistance is not simulated, because the extraction is capacitance only. Worked by hand from the drawn straps, spines, vias and contacts it is about 3.7 ohm, and a schematic run at ss_hot with that resistor added raised NF by 0.13 dB.
+- Mismatch moves M1's current by about 10% (sigma 0.31 mA in 24 samples at tt, schematic), more than the corners do. S21 with mismatch is held at every corner.
+- The power-down current leaves out the junction leakage of the sequencer's standard cells, whose kit netlists carry no junction areas. The kit's Liberty at ff, 100 C, 1.95 V puts those 33 cells at 0.26 uA, so the total stays under about 0.3 uA.
+
+The model's agreement and IIP3, the sequencer's own bench and flow, and the datasheet are not built yet and stand in signoff/pending, together with the two items where the extraction itself falls short and the planted bank-select fault that the current design no longer shows as a failure.
 
 ## Set-up and use
 
