@@ -2,10 +2,11 @@
 
 .subckt bias_mirror iref vbias vbn vcas en en_b byp mode_b vdd vss
 
-* reference switch
-* W/L of 80, because at ss, -40 C and 1.62 V its source sits at the diode
-* voltage and leaves it under 0.9 V of drive. It drops 30 mV there. The 0.5 um
-* length keeps its leakage at ff, 85 C near 0.2 nA with iref floating high.
+* reference switch, lvt, W/L of 80
+* At ss, -40 C and 1.62 V its source sits at vbn (0.78 V) with 0.85 V of
+* drive, where an nfet_01v8 of this size held iref to 39.5 uA. The lvt drops
+* about 15 mV there. The 0.5 um length keeps its leakage low with iref
+* floating high in power-down (0.015 uA in all at ff, 85 C).
 XMref iref en vbn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
 
@@ -36,8 +37,9 @@ XMe2 extra vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
 * vcas leaves the reference unit, M1 and the buffer's sink 0.2 to 0.45 V of
 * Vds. The exact value does not set the ratio, because all three see it
 * alike. The feed is 15 kohm, not more, because vcas carries about 4 pF
-* (its decoupling, M2's gate and the sink cascode's filter) and must be up
-* within about 100 ns of the pd edge.
+* (its decoupling, M2's gate and the sink cascode's filter) and neither M2
+* nor the reference conducts before it is up: through 45 kohm that took
+* 300 ns at ss, 85 C, and through 15 kohm about 150 ns.
 XMcas_switch vcas_feed en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 + ad=0.31 as=0.31 pd=2.62 ps=2.62
 XRcas vcas_feed vcas vss sky130_fd_pr__res_high_po_0p35 l=15
