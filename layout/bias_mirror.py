@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from parts import kit_devices, label, place, rect, shapes, snap, stack, via
+from parts import centre, kit_devices, label, mim_parts, place, rect, shapes, snap, stack, via
 
 # Rf is 328.2 um in eight segments. Magic's generator snaps a length to
 # 10 nm, so the lower four are 41.03 and the upper four 41.02.
@@ -56,10 +56,6 @@ GAP = 1.3
 TRACK_PITCH = 0.8
 ROW_PITCH = 2.4
 FILTER_X = 2.6
-
-
-def centre(box):
-    return (box[0] + box[2]) / 2
 
 
 def middle(box):
@@ -325,10 +321,7 @@ def draw(folder):
     # the filter capacitor: four units, bottom-plate contacts facing a
     # shared vss bar in the middle, top plates joined over the top
     cap = devices["filter_cap"]
-    capm = shapes(cap, "capm")[0]
-    met4 = shapes(cap, "met4")
-    plate = max(met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    contact = min(met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    _, plate, contact, capm = mim_parts(cap)
     (_, _), (cap_w, cap_h) = cap.bounding_box()
     gap = 1.5
     width = 2 * cap_w + gap

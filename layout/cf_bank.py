@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from parts import Mos, kit_devices, label, place, rect, shapes, stack, via
+from parts import Mos, centre, kit_devices, label, mim_parts, place, rect, shapes, stack, via
 
 UNIT_W = 5.0
 SEGMENTS = 4
@@ -25,10 +25,6 @@ DEVICES = {
 # nets of the strips, left to right, and of each finger's gate
 STRIPS = ["vss", "vss", "vss", "n1", "vss", "n2", "vss", "vss", "vss"]
 GATES = ["vss", "vss", "sel", "sel", "sel", "sel", "vss", "vss"]
-
-
-def centre(box):
-    return (box[0] + box[2]) / 2
 
 
 def draw(folder):
@@ -88,10 +84,7 @@ def draw(folder):
     # the two units, mirrored about the row's centre line so that their
     # bottom-plate contacts face each other across the gap
     cap = devices["bank_cap"]
-    capm = shapes(cap, "capm")[0]
-    met4 = shapes(cap, "met4")
-    plate = max(met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    contact = min(met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    _, plate, contact, capm = mim_parts(cap)
     axis = centre(row.diff)
     gap = 2.0
     capm_bottom = row.bounds[3] + 1.1 + CAPM_CLEAR

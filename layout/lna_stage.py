@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from parts import Mos, kit_devices, label, place, rect, shapes, stack, via
+from parts import Mos, centre, kit_devices, label, mim_parts, place, rect, shapes, stack, via
 
 M1_ROWS = 4
 M1_FINGER_W = 2.5
@@ -52,10 +52,6 @@ COLUMN_PITCH = 4.2
 
 SPINE_W = 1.0
 SPINE_GAP = 0.4
-
-
-def centre(box):
-    return (box[0] + box[2]) / 2
 
 
 def moved(box, dx, dy):
@@ -227,9 +223,7 @@ def draw(folder):
 
     # fixed C_F left of the gate spine, mirrored so that its plate contact faces away
     cap = devices["stage_cf"]
-    capm = shapes(cap, "capm")[0]
-    met4 = shapes(cap, "met4")
-    plate = max(met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    _, plate, _, capm = mim_parts(cap)
     cf_axis = left_spine[0] - CAPM_CLEAR + capm[0]
     block.add(gdstk.Reference(cap, (cf_axis, bottom), rotation=math.pi, x_reflection=True))
     cf_metal = mirrored(shapes(cap, "met3")[0], cf_axis, bottom)
@@ -247,11 +241,7 @@ def draw(folder):
 
     # DC block Cb, two units stacked on the left
     cb = devices["stage_cb"]
-    cb_metal = shapes(cb, "met3")[0]
-    cb_met4 = shapes(cb, "met4")
-    cb_plate = max(cb_met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    cb_contact = min(cb_met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    cb_capm = shapes(cb, "capm")[0]
+    cb_metal, cb_plate, cb_contact, cb_capm = mim_parts(cb)
     cb_x = cf_metal[0] - 0.5 - cb_metal[2]
     cb_step = cb_capm[3] + CAPM_CLEAR
     for unit in range(2):
@@ -301,11 +291,7 @@ def draw(folder):
 
     # vss: the lowest ring out to the cascode caps on the right
     cas = devices["stage_cas"]
-    cas_metal = shapes(cas, "met3")[0]
-    cas_met4 = shapes(cas, "met4")
-    cas_plate = max(cas_met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    cas_contact = min(cas_met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    cas_capm = shapes(cas, "capm")[0]
+    cas_metal, cas_plate, cas_contact, cas_capm = mim_parts(cas)
     cas_x = right_spine[1] + CAPM_CLEAR - cas_capm[0]
     cas_step = cas_capm[3] + CAPM_CLEAR
     for unit in range(2):

@@ -98,6 +98,10 @@ def label(cell, text, metal, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
 
 
+def centre(box):
+    return (box[0] + box[2]) / 2
+
+
 def box_of(polygon):
     (x0, y0), (x1, y1) = polygon.bounding_box()
     return (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
@@ -188,6 +192,14 @@ class Mos:
         self.ring = [b for b in metal if b not in self.strips and b not in self.gates.values()]
         if len(self.gates) != len(centres):
             raise RuntimeError("a finger row without a gate pad on every finger")
+
+
+def mim_parts(wrapper):
+    """A kit MIM cell's met3 bottom plate, met4 top plate, met4 bottom-plate contact and capm."""
+    met4 = shapes(wrapper, "met4")
+    plate = max(met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    contact = min(met4, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    return shapes(wrapper, "met3")[0], plate, contact, shapes(wrapper, "capm")[0]
 
 
 def place(block, wrapper, x, y):
