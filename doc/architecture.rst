@@ -124,10 +124,13 @@ takes vcas through 10 kohm and 1 pF, because its drain is the output node and
 its Cgd would otherwise put the output swing on M2's gate.
 
 The mirror's ratio follows the mode. In high-gain mode the reference is one
-unit and M1 carries 3.3 mA at tt, and 3.28 to 3.42 mA over the five corners.
-In low-power mode three units share iref and M1 carries 1.32 to 1.42 mA. The
-buffer's sink carries 4.9 to 5.1 mA and 1.9 mA. These currents are from the
-operating point of the whole amplifier, schematic, at each corner.
+unit, and in low-power mode three units share iref. From operating points of
+the whole amplifier on the schematics, which carry the drawn stress values,
+M1 carries 3.24 mA at tt and 3.21 to 3.36 mA over the five corners in
+high-gain mode, and 1.29 to 1.38 mA in low-power mode, and the buffer's sink
+4.90 to 5.03 mA and 1.87 to 1.96 mA. On the extracted core, which has no
+stress values, the clean CI run of commit 0cc15fe printed M1 at 3.05 mA at
+tt and 2.92 to 3.29 mA, and the sink at 5.12 to 5.74 mA, in high-gain mode.
 
 The reference array puts the reference unit between the two low-power units
 in one row of ten fingers with two dummies at each end, and M1's rows carry
@@ -140,8 +143,8 @@ The IP accepts iref of 50 uA within 20%. M1 and the sink scale with it, and
 the rows are held at both ends of that range at ss_hot and ff_cold.
 
 Mismatch moves M1's current more than the corners do. The reference unit is
-two 2.5 um fingers, and 24 samples at tt gave M1 3.30 mA with a sigma of
-0.31 mA (9.5%), 2.58 to 3.93 mA. S21 with mismatch is a row of its own at
+two 2.5 um fingers, and 24 samples at tt (operating points, schematic) gave
+M1 a mean of 3.30 mA with a sigma of 0.31 mA (9.5%), 2.58 to 3.92 mA. S21 with mismatch is a row of its own at
 every corner, and the rows on M1's and the sink's current hold the corners
 without mismatch.
 
@@ -151,8 +154,8 @@ The drawn gate route (M1's gate straps and spines, C_F's plate and the bank's
 plates) carries about 80 fF to vss, the source and mid, about 40 fF more than
 the schematic's estimate, and it moved the match to lower frequencies. The
 fixed C_F was cut from 100 to 50 fF for it, which centres the extracted core
-with worst in-band S11 of -16.7 dB in high-gain mode and -18.0 dB in
-low-power mode (both at ss_hot).
+with worst in-band S11 of -16.2 dB in high-gain mode and -17.9 dB in
+low-power mode, both at ss_hot, in the clean CI run of commit 0cc15fe.
 
 Nothing is self-biased. The mirror and the follower's sink take their bias
 from iref, so there is no start-up to show, and the stability factor mu over
@@ -171,7 +174,7 @@ Budgets
      - Budget
      - Specification
    * - Stage current, high-gain
-     - 3.3 mA at tt, within 20% of it at every corner
+     - 3.05 mA at tt on the extracted core, within 20% of it at every corner
      - power at most 10 mW, buffer excluded
    * - Stage current, low-power
      - 1.3 to 1.4 mA
@@ -180,7 +183,7 @@ Budgets
      - 5 mA, reported, not counted
      -
    * - S21 at tt
-     - about 16 dB high-gain, about 10 dB low-power
+     - about 16 dB high-gain, about 11 dB low-power
      - at least 10 dB and 5 dB
    * - Worst in-band S11
      - -10 dB at every corner, held as the project's own rows

@@ -197,11 +197,12 @@ README gives the rows' figures and the run that made them.
        the rest.
      - high
      - A wide-swing cascode mirror: the reference unit sits under a cascode
-       on the same vcas as M2, and the sink under one of its own. From the
-       operating point of the whole amplifier (schematic), M1 carries 3.28 to
-       3.42 mA and the sink 4.9 to 5.1 mA over the five corners.
+       on the same vcas as M2, and the sink under one of its own. In the
+       clean CI run of commit 0cc15fe (extracted core), M1 carries 2.92 to
+       3.29 mA and the sink 5.12 to 5.74 mA over the five corners.
      - supply bench at every corner, rows stage_current and sink_current
-       (within 20% of 3.30 and 4.95 mA).
+       (within 20% of 3.05 and 5.39 mA, the extracted core's typical
+       values).
    * - L2
      - No netlist gave sa, sb or sd, so diffusion-length stress was in no
        run. With edge values, M1 rose from 3.85 to 5.16 mA at tt and
@@ -209,7 +210,8 @@ README gives the rows' figures and the run that made them.
      - high
      - Two dummies at each end of M1's rows, of the mirror's row and of the
        bank's switch row, the drawn sa, sb and sd in the schematics, and the
-       ratio set from runs with them (3.30 mA at tt).
+       ratio set from runs with them (M1 3.24 mA at tt in the schematic's
+       operating point).
      - The schematic runs carry the drawn values. Magic's extraction gives no
        sa, sb or sd, so the extracted runs model no stress. That stands in
        the pending list as a 'tool:' row, and CI runs sp_hg and sp_lp on the
@@ -220,7 +222,8 @@ README gives the rows' figures and the run that made them.
      - medium
      - The IP accepts 50 uA within 20%. The low-power ratio is now 3 units
        against 4, and the mirror no longer loses current at the slow corner.
-       At ss_hot and 40 uA, low-power S21 reads 7.75 dB (schematic).
+       At ss_hot and 40 uA, low-power S21 reads 6.77 dB on the extracted
+       core and 7.66 dB on the schematic (clean CI run of commit 0cc15fe).
      - rows s21_hg_iref, nf_hg_iref, s11_hg_iref, s21_lp_iref and
        s11_lp_iref at 40 and 60 uA, ss_hot and ff_cold.
    * - L4
@@ -229,8 +232,10 @@ README gives the rows' figures and the run that made them.
        -11.78 to -10.48 dB.
      - medium
      - 0.2 nH in the routes between blocks (``l_source_route``), kept in
-       every run, and Ls cut from 1.5 to 1.3 nH. Worst S11 is then -15.5 dB
-       (high-gain) and -17.2 dB (low-power), both at ff_cold (schematic).
+       every run, and Ls cut from 1.5 to 1.3 nH. In the clean CI run of
+       commit 0cc15fe worst S11 is -16.2 dB (high-gain) and -17.9 dB
+       (low-power) on the extracted core, and -15.1 and -17.4 dB on the
+       schematic.
      - sp_hg and sp_lp at every corner (rows s11_hg, s11_lp and the -10 dB
        budget rows).
    * - Q1
@@ -276,7 +281,9 @@ README gives the rows' figures and the run that made them.
      - The extracted core showed it at ss_hot, where low-power wake-up took
        348 ns and vcas came within 0.1 V of its value only after 300 ns
        (45 kohm onto about 4 pF). The feed is now 15 kohm with a W/L = 1/1.3
-       diode, which brought that case to 229 ns. The plan's budget is
+       diode, which brought that case to 229 ns in a run of the low-power
+       wake bench at ss_hot on the extracted core, and the clean CI run of
+       commit 0cc15fe gives at most 251 ns over the five corners. The plan's budget is
        corrected, and the wake benches at ss_cold with 40 uA of iref are
        recorded outside CI with the crossings.
      - wake_hg and wake_lp at every corner; results/crossings.md.
