@@ -15,7 +15,7 @@ XCb2 lgin rfin sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 XCf gate vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * M1, 144 x 2.5 um lvt at minimum length, four rows of 36 fingers
-* 4 mA gives gm/ID near 15 (ID/W 11 uA/um) and f_T near 35 GHz; Cgs about 230 fF.
+* About 3.2 mA gives gm/ID near 16 (ID/W 9 uA/um); Cgs about 230 fF.
 * Short fingers keep the gate resistance low, and the mirror's units are pairs
 * of the same finger. Each row has two dummies at each end and inner strips of
 * 0.33 um, 18 drain and 19 source strips.
