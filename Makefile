@@ -8,7 +8,7 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 CTRL_PORTS := clk pd hg en en_b byp mode mode_b
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl layout plots venv tables test tt signoff crossings
+.PHONY: all ctrl layout plots venv tables test tt signoff crossings records
 
 all: venv ctrl layout
 
@@ -51,12 +51,12 @@ $(VENV)/.installed: requirements.txt
 tables: venv
 	$(VENV_PYTHON) sizing/gmid.py --out sizing/tables
 
-# measurement tests
-test: venv ctrl
+# tests of the measurement code and the model's equations
+test: venv
 	$(VENV)/bin/pytest -q tests
 
 # figures at the typical corner, every bench
-BENCHES := sp_hg sp_lp supply wake_hg wake_lp
+BENCHES := sp_hg sp_lp supply wake_hg wake_lp model logic flow
 
 tt: venv ctrl layout
 	for bench in $(BENCHES); do signoff sim signoff/siewake.toml $$bench --corner tt || exit 1; done
@@ -84,3 +84,10 @@ crossings: venv ctrl layout
 	  echo "## Wake-up with 40 uA of iref at ss_cold"; echo; \
 	  echo "\`signoff sim signoff/siewake.toml wake_hg wake_lp --corner ss_cold --at iref_bench=40u --samples 0\`"; echo; \
 	  cat build/crossings_iref/spec/table.md; } > results/crossings.md
+
+# the long records outside CI: the model at the corners and at the supply and
+# temperature edges, C_F against the match, two tones on the transistors, the
+# mode change while awake, pin capacitances and short pd pulses; writes
+# results/records.md and the datasheet's plots in doc/plots, both committed
+records: venv ctrl layout
+	benches/records.sh

@@ -26,26 +26,7 @@ Rs2 s2 rfout 50 noisy=0
 
 Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 
-* byp register released
-* An AC run sees no clock edge, so the DC solution would pick the register's
-* state at random. The post script refuses the run if byp is not low.
-.nodeset v(xdut.xctrl.byp_q)=0
-.nodeset v(xdut.xctrl.xbyp_q.a_1032_413#)=0
-.nodeset v(xdut.xctrl.xbyp_q.a_1602_47#)=1.6
-.nodeset v(xdut.xctrl.xbyp_q.a_1182_261#)=1.6
-* the same latch where the kit cells come extracted, whose names lose the '#'
-.nodeset v(xdut.xctrl.xbyp_q.a_1032_413)=0
-.nodeset v(xdut.xctrl.xbyp_q.a_1602_47)=1.6
-.nodeset v(xdut.xctrl.xbyp_q.a_1182_261)=1.6
-
-* bank switch drains and bias nodes near their awake values
-* A closed bank switch holds its drain at exactly 0 V with nothing else on it
-* in DC, and Newton then fails at ff, -40 C. The gmin stepping that follows
-* drops the nodesets above and can leave the register set.
-.nodeset v(xdut.xbank.n1)={vdd-mode_level} v(xdut.xbank.n2)={vdd-mode_level}
-.nodeset v(xdut.vbn)=0.7 v(xdut.vbias)=0.7 v(xdut.gate)=0.7 v(iref)=0.75
-.nodeset v(xdut.drain)={vdd} v(xdut.vcas)=1.05 v(xdut.xstage.mid)=0.3 v(xdut.xmirror.ref)=0.3
-.nodeset v(xdut.xbuffer.supply)={vdd} v(xdut.xbuffer.source)=0.85 v(xdut.xbuffer.sink)=0.3
+.include benches/nodesets.spice
 
 .control
 save v(rfin) v(rfout) v(xdut.byp)

@@ -39,12 +39,14 @@ def main():
 
     wakeup = measure.settling_time(t_env, gain, final_gain, t_pd, band_db=1.0)
     level, drift = measure.window_level(t_env, gain, t[-1] - WINDOW, t[-1])
+    glitch = measure.baseband_peak(t, wave["out"], F_TONE, t_pd)
 
     print(f"wakeup_ns = {wakeup * 1e9:.2f}")
     print(f"gain_db = {20 * math.log10(level):.4f}")
     print(f"final_db = {20 * math.log10(final_gain):.4f}")
     print(f"gap_db = {20 * math.log10(level / final_gain):.4f}")
     print(f"drift_db = {drift:.4f}")
+    print(f"glitch_mv = {abs(glitch) * 1e3:.1f}")
 
 
 if __name__ == "__main__":

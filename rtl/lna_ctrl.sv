@@ -44,6 +44,28 @@ module lna_ctrl (
         .X(byp)
     );
 
+    // en_b driver
+    // en_b carries about 1 pF of analog gates (the buffer's 300 um header,
+    // the cascode feed switch and the clamps). A buf_8 placed by name drives
+    // it, so the pd pin sees a few standard-cell inputs. Its two stages pass a
+    // pd pulse later and narrower than pd_inverter and bypass_or do, so byp is
+    // set whenever en_b moves.
+    (* keep *)
+    sky130_fd_sc_hd__buf_8 en_b_driver (
+        .A(pd),
+        .X(en_b)
+    );
+
+    // en driver
+    // en carries the reference switch (40 x 0.5 um, about 0.2 pF), which the
+    // buf_2 that synthesis would insert drives only at its limit at the slow
+    // corner.
+    (* keep *)
+    sky130_fd_sc_hd__buf_4 en_driver (
+        .A(pd_n),
+        .X(en)
+    );
+
     // Clock gate
     // A plain AND with clk on A is kept by name. A latch-based gate, a buffer
     // ahead of it or clk on an inverting pin would switch with pd high and
@@ -90,8 +112,6 @@ module lna_ctrl (
     end
 
     // Outputs
-    assign en = pd_n;
-    assign en_b = pd;
     assign mode = hg;
     assign mode_b = ~hg;
 

@@ -362,3 +362,82 @@ def require_released(path, vdd):
     if byp > 0.1 * vdd:
         raise ValueError(f"byp is at {byp:.3f} V of {vdd:.2f} V, not released")
     return byp
+
+
+def baseband_peak(t, v, f0, t_start, periods=1):
+    """Value of largest magnitude in the baseband of v(t) from t_start on, with its sign.
+
+    The baseband is the sliding mean of v over exactly `periods` periods of f0, on a
+    uniform grid with a whole number of points per period, which nulls the tone and
+    every harmonic of it. Each mean is dated at the centre of its window. One period
+    (0.41 ns at 2.44 GHz) smooths a fast step least.
+    """
+    t, v = _pair("t", t, "v", v, complex_ok=False)
+    f0 = _number("f0", f0)
+    t_start = _number("t_start", t_start, positive=False)
+    if int(periods) != periods or periods < 1:
+        raise ValueError(f"periods must be a positive whole number, got {periods!r}")
+    period = 1 / f0
+
+    # uniform grid
+    if t.size < 2:
+        raise ValueError("t needs at least two points")
+    points = math.ceil(period / np.median(np.diff(t)))
+    if points < 8:
+        raise ValueError(f"time step too coarse for {f0:g} Hz ({points} points a period, need 8)")
+    step = period / points
+    count = int(math.floor((t[-1] - t[0]) / step * (1 + 1e-12))) + 1
+    width = int(periods) * points
+    if count < width:
+        raise ValueError(f"record of {t[-1] - t[0]:g} s is shorter than the {periods}-period window")
+    grid = t[0] + step * np.arange(count)
+    samples = np.interp(grid, t, v)
+
+    # sliding mean
+    total = np.concatenate([[0], np.cumsum(samples)])
+    mean = (total[width:] - total[:-width]) / width
+    times = grid[:mean.size] + (width - 1) * step / 2
+
+    if not t[0] <= t_start <= times[-1]:
+        raise ValueError(f"t_start = {t_start:g} leaves no whole window in the record ({t[0]:g} to {t[-1]:g})")
+    mean = mean[times >= t_start]
+    return float(mean[np.argmax(np.abs(mean))])
+
+
+def tone_amplitudes(t, v, frequencies, t_from, t_to):
+    """Amplitude of v at each frequency over [t_from, t_to], on a uniform grid.
+
+    Every frequency must fit a whole number of cycles in the window, so that
+    the tones do not leak into each other's bins.
+    """
+    t, v = _pair("t", t, "v", v, complex_ok=False)
+    t_from = _number("t_from", t_from, positive=False)
+    t_to = _number("t_to", t_to)
+    if t_to <= t_from:
+        raise ValueError(f"window is empty ({t_from:g} to {t_to:g})")
+    inside = (t >= t_from - 1e-15) & (t < t_to - 1e-15)
+    t, v = t[inside], v[inside]
+    if t.size < 16:
+        raise ValueError("fewer than 16 points in the window")
+    step = np.diff(t)
+    if np.max(np.abs(step - step.mean())) > 1e-3 * step.mean():
+        raise ValueError("the grid is not uniform; linearize the waveform first")
+    span = t.size * step.mean()
+    amplitudes = []
+    for f in frequencies:
+        f = _number("frequency", f)
+        cycles = f * span
+        if abs(cycles - round(cycles)) > 1e-3:
+            raise ValueError(f"{f:g} Hz makes {cycles:.4f} cycles in the window, not a whole number")
+        if f >= 0.5 / step.mean():
+            raise ValueError(f"{f:g} Hz is above the grid's Nyquist frequency")
+        amplitudes.append(2 * abs(np.mean(v * np.exp(-2j * np.pi * f * t))))
+    return np.array(amplitudes)
+
+
+def iip3_dbm(p_in_dbm, fundamental, intermod):
+    """Input IP3 from the tones' level and the output amplitudes of a fundamental and its IM3."""
+    fundamental = _number("fundamental", fundamental)
+    intermod = _number("intermod", intermod)
+    p_in_dbm = _number("p_in_dbm", p_in_dbm, positive=False)
+    return p_in_dbm + 10 * math.log10(fundamental / intermod)

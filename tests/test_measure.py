@@ -348,3 +348,89 @@ def test_require_released(tmp_path):
     garbled.write_text(" 0.0  low \n")
     with pytest.raises(ValueError):
         measure.require_released(str(garbled), 1.8)
+
+
+# wake-up output step
+
+def stepped_tone(seed=2):
+    """30 mV tone with a 0.3 V bump before 40 ns, a -0.2 V step decaying from 50 ns and a 0.12 V pulse at 150 ns."""
+    t, v = tone(lambda t: np.full(t.size, 0.03), seed=seed)
+    bump = np.where((t > 10e-9) & (t < 30e-9), 0.3, 0)
+    step = np.where(t > 50e-9, -0.2 * np.exp(-np.maximum(t - 50e-9, 0) / 100e-9), 0)
+    pulse = 0.12 * np.exp(-(((t - 150e-9) / 5e-9) ** 2))
+    return t, v + bump + step + pulse
+
+
+def test_baseband_peak_of_step():
+    t, v = stepped_tone()
+    # a one-period mean of the decay is its value half a period in, 0.2% low
+    assert measure.baseband_peak(t, v, F0, 40e-9) == pytest.approx(-0.2 * (1 - 0.5 / (F0 * 100e-9)), rel=2e-3)
+
+    # the bump before t_start counts once t_start lies ahead of it
+    assert measure.baseband_peak(t, v, F0, 5e-9) == pytest.approx(0.3, rel=2e-3)
+
+
+def test_baseband_peak_removes_tone():
+    t, v = tone(lambda t: np.full(t.size, 0.05), stop=50e-9)
+    assert measure.baseband_peak(t, v, F0, 0) == pytest.approx(0, abs=5e-4)
+    assert measure.baseband_peak(t, v + 0.01, F0, 0, periods=4) == pytest.approx(0.01, abs=2e-4)
+
+
+def test_baseband_peak_rejects():
+    t, v = stepped_tone()
+    with pytest.raises(ValueError):
+        measure.baseband_peak(t, v[:-1], F0, 40e-9)
+    with pytest.raises(ValueError):
+        measure.baseband_peak(t, np.where(t > 60e-9, np.nan, v), F0, 40e-9)
+    with pytest.raises(ValueError):
+        measure.baseband_peak(t[::50], v[::50], F0, 40e-9)
+    with pytest.raises(ValueError):
+        measure.baseband_peak(t, v, F0, t[-1] + 1e-9)
+    with pytest.raises(ValueError):
+        measure.baseband_peak(t, v, F0, -1e-9)
+    with pytest.raises(ValueError):
+        measure.baseband_peak([], [], F0, 0)
+    with pytest.raises(ValueError):
+        measure.baseband_peak(t, v, None, 40e-9)
+    with pytest.raises(ValueError):
+        measure.baseband_peak(t, v.astype(str), F0, 40e-9)
+
+
+# two-tone measurement
+
+def test_tone_amplitudes_of_a_known_signal():
+    t = np.arange(0, 300e-9, 4e-12)
+    v = 0.3 * np.cos(2 * np.pi * 2.44e9 * t) + 0.2 * np.sin(2 * np.pi * 2.45e9 * t + 1) \
+        + 3e-3 * np.cos(2 * np.pi * 2.43e9 * t + 2)
+    amplitudes = measure.tone_amplitudes(t, v, [2.43e9, 2.44e9, 2.45e9, 2.46e9], 100e-9, 300e-9)
+    assert amplitudes == pytest.approx([3e-3, 0.3, 0.2, 0.0], abs=1e-9)
+
+
+def test_tone_amplitudes_refuses_bad_windows():
+    t = np.arange(0, 300e-9, 4e-12)
+    v = np.cos(2 * np.pi * 2.44e9 * t)
+    with pytest.raises(ValueError):
+        measure.tone_amplitudes(t, v, [2.441e9], 100e-9, 300e-9)
+    with pytest.raises(ValueError):
+        measure.tone_amplitudes(np.sort(np.random.default_rng(1).uniform(0, 300e-9, t.size)), v,
+                                [2.44e9], 100e-9, 300e-9)
+    with pytest.raises(ValueError):
+        measure.tone_amplitudes(t, v, [2.44e9], 300e-9, 100e-9)
+    with pytest.raises(ValueError):
+        measure.tone_amplitudes(t, v[:-1], [2.44e9], 100e-9, 300e-9)
+
+
+def test_iip3_from_a_cubic():
+    # y = x - x^3/30: with two tones of amplitude a, each fundamental is
+    # a - (9/4) a^3/30 and each IM3 (3/4) a^3/30, and the input IP3 amplitude
+    # is sqrt(4/3 * 30) = 6.32 V, or 26.0 dBm available from 50 ohm
+    a = 0.05
+    t = np.arange(0, 300e-9, 4e-12)
+    x = a * np.cos(2 * np.pi * 2.44e9 * t) + a * np.cos(2 * np.pi * 2.45e9 * t)
+    y = x - x ** 3 / 30
+    low, f1, f2, high = measure.tone_amplitudes(t, y, [2.43e9, 2.44e9, 2.45e9, 2.46e9], 100e-9, 300e-9)
+    p_in = 10 * math.log10(a ** 2 / (8 * 50) / 1e-3)
+    expected = 10 * math.log10(4 / 3 * 30 / (8 * 50) / 1e-3)
+    assert measure.iip3_dbm(p_in, (f1 + f2) / 2, (low + high) / 2) == pytest.approx(expected, abs=0.01)
+    with pytest.raises(ValueError):
+        measure.iip3_dbm(p_in, f1, 0.0)

@@ -1,0 +1,75 @@
+#!/usr/bin/env bash
+# make records: the long runs outside CI, then results/records.md and the datasheet's plots
+set -uo pipefail
+cd "$(dirname "$0")/.."
+runs=build/records
+rm -rf "$runs"
+mkdir -p "$runs"
+
+# Runs
+# Three at a time, each on one thread. A run that misses a row or fails is
+# kept in the table with its exit status; only a missing result stops here.
+commands=(
+    "model|signoff sim -j 2 benches/records.toml model --samples 0 --out $runs/model"
+    "two_tone|signoff sim -j 2 benches/records.toml two_tone --corner tt --at level=-30,-25 --samples 0 --out $runs/two_tone"
+    "tt|signoff sim -j 2 benches/records.toml sp_hg sp_lp wake_hg --corner tt --samples 0 --out $runs/tt"
+    "pins|signoff sim -j 2 benches/records.toml pins --corner tt --samples 0 --out $runs/pins"
+    "pd_pulse|signoff sim -j 2 benches/records.toml pd_pulse --corner tt,ss_cold --at width=0.05n,0.1n,0.15n,0.2n,0.3n,0.5n --samples 0 --out $runs/pd_pulse"
+    "mode_change|signoff sim -j 2 benches/mode_change.toml mode_lp_hg mode_hg_lp --samples 0 --out $runs/mode_change"
+)
+for entry in "${commands[@]}"; do
+    name=${entry%%|*}
+    command=${entry#*|}
+    while [ "$(jobs -rp | wc -l)" -ge 3 ]; do sleep 5; done
+    ( $command > "$runs/$name.log" 2>&1; echo $? > "$runs/$name.status" ) &
+done
+wait
+
+# Tables and plots
+build/venv/bin/python benches/records.py --runs "$runs" --plots doc/plots --tables "$runs" || exit 1
+
+{
+    echo "# Long records"
+    echo
+    echo "Made by \`make records\` on $(date -u +%Y-%m-%d) from commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- ip benches siewake rtl || echo ' with uncommitted changes'),"
+    echo "with lna_stage, cf_bank and bias_mirror extracted from their layouts and the buffer, the"
+    echo "sequencer and the bench drivers from SPICE. Each command's exit status is given; signoff"
+    echo "exits 1 when a row of its configuration is missed."
+    echo
+    echo "## Commands"
+    echo
+    for entry in "${commands[@]}"; do
+        name=${entry%%|*}
+        echo "- \`${entry#*|}\`: exit $(cat "$runs/$name.status")"
+    done
+    echo
+    echo "## The model at the corners and at the supply and temperature edges"
+    echo
+    echo "S21 from the model and from the transistors (the model bench's own AC run), in both modes;"
+    echo "the error is the worse of the two. S11, NF, IIP3, compression and wake-up are the model's."
+    echo
+    cat "$runs/model.md"
+    echo
+    echo "## C_F against the input match"
+    echo
+    echo "The model with capacitance added to or taken from the gate, at three corners. C_F here is"
+    echo "everything from the gate to ground but C_gs: the fixed unit and the bank, M1's C_gd with its"
+    echo "Miller share, and the wiring."
+    echo
+    cat "$runs/cf.md"
+    echo
+    echo "## Two tones on the transistors at tt"
+    echo
+    echo "Tones at 2.44 and 2.45 GHz, high-gain mode, from the last 200 ns of a 300 ns transient."
+    echo
+    cat "$runs/two_tone.md"
+    echo
+    for name in pins pd_pulse mode_change; do
+        echo "## $name"
+        echo
+        cat "$runs/$name/spec/table.md" 2>/dev/null || echo "No table: see the exit status above."
+        echo
+        grep -E "^$name|^(mode_lp_hg|mode_hg_lp|pins|pd_pulse) " "$runs/$name.log" | sed 's/^/    /'
+        echo
+    done
+} > results/records.md
