@@ -1,7 +1,8 @@
 two_tone: two tones 10 MHz apart at 2.44 GHz, high-gain mode, for IIP3 on the transistors
 .param mode_level={vdd}
 .param level=-30
-.param emf={sqrt(8 * 50 * pow(10, (level - 30) / 10))}
+.param tone_dbm={level}
+.param emf={sqrt(8 * 50 * pow(10, (tone_dbm - 30) / 10))}
 .include benches/fixture.spice
 .include ip/siewake.spice
 
