@@ -5,8 +5,6 @@ import math
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from siewake import measure  # noqa: E402
@@ -16,35 +14,23 @@ EMF = 6.3246e-3  # -40 dBm available from 50 ohm
 WINDOW = 150e-9
 
 
-def crossing(t, v, level, rising, after, name):
-    """First time after `after` that v passes level in the given direction."""
-    side = v > level if rising else v < level
-    found = np.nonzero(side & (t > after))[0]
-    if found.size == 0 or found[0] == 0 or side[found[0] - 1]:
-        raise ValueError(f"{name} never {'rises' if rising else 'falls'} through {level:g} V after {after:g} s")
-    i = found[0]
-    return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    measure.require_released(os.path.join(folder, "op.dat"), vdd)
-    _, final = measure.read_wrdata(os.path.join(folder, "final.dat"), [("out", True)])
-    final_gain = 2 * abs(final["out"][0])
+    final_gain = measure.awake_gain(folder, vdd)
 
     t, wave = measure.read_wrdata(os.path.join(folder, "mode.dat"), [("out", False), ("hg", False)])
     rising = wave["hg"][-1] > wave["hg"][0]
     if abs(wave["hg"][-1] - wave["hg"][0]) < vdd / 2:
         raise ValueError("hg ends where it started, so the run holds no mode change")
-    t_hg = crossing(t, wave["hg"], vdd / 2, rising, t[0], "hg")
+    t_hg = measure.edge_time(t, wave["hg"], vdd / 2, rising, t[0], "hg")
 
     # bypass of the bias filter after the hg edge
     t_bias, bias = measure.read_wrdata(os.path.join(folder, "bias.dat"),
                                        [("byp", False), ("vbias", False), ("vbn", False), ("vcas", False)])
-    byp_set = crossing(t_bias, bias["byp"], vdd / 2, True, t_hg, "byp")
-    byp_release = crossing(t_bias, bias["byp"], vdd / 2, False, byp_set, "byp")
+    byp_set = measure.edge_time(t_bias, bias["byp"], vdd / 2, True, t_hg, "byp")
+    byp_release = measure.edge_time(t_bias, bias["byp"], vdd / 2, False, byp_set, "byp")
 
     t_env, amplitude = measure.envelope(t, wave["out"], F_TONE)
     gain = 2 * amplitude / EMF

@@ -3,8 +3,6 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 runs=build/records
-rm -rf "$runs"
-mkdir -p "$runs"
 
 # Runs
 # Three at a time, each on one thread. A run that misses a row or fails is
@@ -14,16 +12,24 @@ commands=(
     "two_tone|signoff sim -j 2 benches/records.toml two_tone --corner tt --at level=-30,-25 --samples 0 --out $runs/two_tone"
     "tt|signoff sim -j 2 benches/records.toml sp_hg sp_lp wake_hg --corner tt --samples 0 --out $runs/tt"
     "pins|signoff sim -j 2 benches/records.toml pins --corner tt --samples 0 --out $runs/pins"
-    "pd_pulse|signoff sim -j 2 benches/records.toml pd_pulse --corner tt,ss_cold --at width=0.05n,0.1n,0.15n,0.2n,0.3n,0.5n --samples 0 --out $runs/pd_pulse"
+    "pd_pulse|signoff sim -j 2 benches/records.toml pd_pulse --corner tt,ss_cold,ff_hot --at width=0.05n,0.1n,0.15n,0.2n,0.3n,0.5n --samples 0 --out $runs/pd_pulse"
     "mode_change|signoff sim -j 2 benches/mode_change.toml mode_lp_hg mode_hg_lp --samples 0 --out $runs/mode_change"
 )
-for entry in "${commands[@]}"; do
-    name=${entry%%|*}
-    command=${entry#*|}
-    while [ "$(jobs -rp | wc -l)" -ge 3 ]; do sleep 5; done
-    ( $command > "$runs/$name.log" 2>&1; echo $? > "$runs/$name.status" ) &
-done
-wait
+# "records.sh report" only writes the tables again from the runs in build/records
+if [ "${1:-}" != report ]; then
+    rm -rf "$runs"
+    mkdir -p "$runs"
+    state=$(git rev-parse --short HEAD)
+    git diff --quiet HEAD -- ip benches siewake rtl layout || state="$state with uncommitted changes"
+    echo "$state" > "$runs/commit"
+    for entry in "${commands[@]}"; do
+        name=${entry%%|*}
+        command=${entry#*|}
+        while [ "$(jobs -rp | wc -l)" -ge 3 ]; do sleep 5; done
+        ( $command > "$runs/$name.log" 2>&1; echo $? > "$runs/$name.status" ) &
+    done
+    wait
+fi
 
 # Tables and plots
 build/venv/bin/python benches/records.py --runs "$runs" --plots doc/plots --tables "$runs" || exit 1
@@ -31,7 +37,7 @@ build/venv/bin/python benches/records.py --runs "$runs" --plots doc/plots --tabl
 {
     echo "# Long records"
     echo
-    echo "Made by \`make records\` on $(date -u +%Y-%m-%d) from commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- ip benches siewake rtl || echo ' with uncommitted changes'),"
+    echo "Made by \`make records\` on $(date -u +%Y-%m-%d -r "$runs/commit") from commit $(cat "$runs/commit"),"
     echo "with lna_stage, cf_bank and bias_mirror extracted from their layouts and the buffer, the"
     echo "sequencer and the bench drivers from SPICE. Each command's exit status is given; signoff"
     echo "exits 1 when a row of its configuration is missed."

@@ -5,8 +5,6 @@ import math
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from siewake import measure  # noqa: E402
@@ -16,24 +14,14 @@ EMF = 6.3246e-3  # -40 dBm available from 50 ohm
 WINDOW = 150e-9
 
 
-def falling_edge(t, v, level):
-    below = np.nonzero(v < level)[0]
-    if below.size == 0 or below[0] == 0:
-        raise ValueError("pd never falls through vdd/2 after the start")
-    i = below[0]
-    return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    measure.require_released(os.path.join(folder, "op.dat"), vdd)
-    _, final = measure.read_wrdata(os.path.join(folder, "final.dat"), [("out", True)])
-    final_gain = 2 * abs(final["out"][0])
+    final_gain = measure.awake_gain(folder, vdd)
 
     t, wave = measure.read_wrdata(os.path.join(folder, "wake.dat"), [("out", False), ("pd", False)])
-    t_pd = falling_edge(t, wave["pd"], vdd / 2)
+    t_pd = measure.edge_time(t, wave["pd"], vdd / 2, rising=False, name="pd")
     t_env, amplitude = measure.envelope(t, wave["out"], F_TONE)
     gain = 2 * amplitude / EMF
 

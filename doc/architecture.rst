@@ -56,8 +56,10 @@ Blocks
        the sink's cascode are added)
      - no
    * - lna_ctrl
-     - sequencer in SystemVerilog, synthesised to 33 sky130_fd_sc_hd cells,
-       simulated at transistor level in every transient
+     - sequencer in SystemVerilog, synthesised to 35 sky130_fd_sc_hd cells,
+       simulated at transistor level in every transient. en_b comes from a
+       buf_8 and en from a buf_4, both placed by name (*changed*: synthesis
+       had put a buf_2 on each)
      - flow only
    * - siewake
      - the blocks, the lumped coils (Lg 8.5 nH, Ls 1.3 nH, Ld 2 nH, each with
@@ -93,7 +95,7 @@ bias then settles from above. With a 45 kohm feed ``vcas`` took 300 ns to
 come within 0.1 V of its value at ss, 85 C, which set the wake-up there
 (*changed*). ``byp`` is pd ORed with
 the register ``byp_q``. Two flip-flops synchronise the release and a count of
-twelve gated-clock cycles then clears ``byp_q``, about 400 to 470 ns after pd
+twelve gated-clock cycles then clears ``byp_q``, 391 to 438 ns after pd
 falls (*changed*: the plan counted eight). The gate side of the bias path
 (Cb, C_gs and C_F, about 3.9 pF) charges through Rb and its bypass, which is at
 least 4 kohm at ff, -40 C and so about 20 kohm at ss, -40 C. After eight
@@ -162,6 +164,67 @@ from iref, so there is no start-up to show, and the stability factor mu over
 0.1 to 10 GHz in both modes stands for the stage's stability. Its least value
 lies at 0.1 GHz, where both ports are almost lossless and mu is about
 1/abs(S22).
+
+Sequencer
+---------
+
+pd high stops the clock at one and2_1 and resets every register, so ``en`` is
+low, ``en_b`` high and ``byp`` high. When pd falls, en and en_b follow at once
+through their buffers, the release passes a two-flop synchroniser, and byp
+falls at the fourteenth gated-clock edge. The and2_1 passes a short edge when
+pd falls while clk is high, and the count takes it as its first. With a 50%
+duty clock byp therefore falls 12.5 to 14 clock periods (391 to 438 ns at
+32 MHz) after the pd edge, the short end when clk is high at the edge. The
+registers reload their reset values at that short edge, and only the
+synchronisers' first stages sample anything new, so the race is harmless.
+A pd pulse shorter than the flops' minimum reset pulse (0.3 ns at tt in the
+kit's Liberty) can leave the count in any state, but while ``byp_q`` is set
+the count runs through all sixteen states, so the release still comes, at
+most sixteen cycles late. An hg edge moves
+``mode`` at once and sets byp at the third gated edge after it for another
+twelve cycles, and a pd pulse of any width that reaches the pd inverter sets it
+too. byp is the OR of pd and the register, so it rises with pd before the
+register is set.
+
+en_b drives about 1 pF (the buffer's header, the vcas feed switch and four
+clamps), so a buf_8 drives it and the pd pin sees three cell inputs, about
+16 fF. Its falling edge, which wakes the amplifier, takes under 0.9 ns at
+every corner in the kit's Liberty. Its rising edge takes up to 3.3 ns at
+ss, -40 C, beyond the 1.5 ns that the Liberty tables cover, which matters
+only as power-down starts, and the transients simulate it at transistor
+level. A pd pulse shorter than the buffers can pass moves en_b by less than
+0.2 V. At tt, ss_cold and ff_hot a pulse that moved vbias by more than 0.1 mV
+had set byp.
+
+Model
+-----
+
+siewake/model.py gives S21, S11 and NF at any frequency, IIP3, compression
+and the wake-up time of one corner and mode. The gate and source nodes are
+solved with the stage's y-parameters, measured with its drain held, the
+source branch, the bank and the wiring on the gate, and the input ladder,
+which reduce to eq. (1) and (5) of the reference when the parasitics vanish.
+M1's C_gd and its Miller share through the cascode sit inside the stage's
+measured gate admittance and are counted there alone. In the reference's
+terms, C_F is the gate's admittance less C_gs, plus the bank and the wiring. The drain sees the tank, the stage's
+output admittance and the follower's input, and the follower's measured gain
+carries the tank voltage to the load. IIP3 adds M1's third order, with its
+second order returning through the source branch, to the follower's, and
+compression is the earlier of M1's and the sink current's limit. The coils and
+the sizes of the tank's MIM and resistor are the design's values held in the
+model, the tank's capacitance and resistance come from an AC run of those two
+kit devices at the corner, and the rest comes from
+the model bench's own runs of the blocks at the same corner (the stage's DC
+sweep and y-parameters, the bank in its mode, the follower's gain, noise and
+two-tone response, the bias net's admittance), so a netlist that no longer
+matches the design shows as a gap between the model and the transistors.
+
+The sequencer's flow places and routes build/ctrl/lna_ctrl.v, the netlist
+whose transistor-level subcircuit every transient simulates. Clock-tree
+synthesis adds three clkbuf_2 on gclk after the and2_1, which the transients
+leave out. They delay gclk by about 0.4 ns, which the race at the pd edge
+tolerates because the registers reload their reset values there, and the kit's
+Liberty puts their leakage at 11 nW each at ff, 100 C.
 
 Budgets
 -------

@@ -10,9 +10,14 @@ reader with only the specification. That reader simulated a copy of the
 amplifier of its own making with the kit's devices, not the project's netlists,
 and its findings are P1 to P5. The landed circuit was then read and run by
 single benches at the corners and at the crossings of the specification's
-ranges (L1 to L4 are its repairs to the analog blocks). The repairs changed
+ranges (L1 to L4 are its repairs to the analog blocks, L5 and L6 to the
+sequencer's drive and the wake-up bench, and one more case covers a mode change
+while awake). The repairs changed
 the bias, and the changed plan went to another reader with only the
 specification and the plan, who again built a copy of its own (Q1 to Q5).
+The sequencer's drivers and the model changed the plan once more, and a fresh
+reader with only the specification and the plan worked its cases by hand and
+with the kit's Liberty and single-device runs (T1 to T6).
 
 The table keeps each finding with its failing case, its severity, the fix and
 what covers it now. The failing cases are as each reader found them. The
@@ -68,8 +73,9 @@ README gives the rows' figures and the run that made them.
      - medium
      - byp is the OR of pd and the register ``byp_q``, and every pd pulse and
        every hg edge restarts the count.
-     - tests/test_ctrl.py runs the RTL in Icarus through both sequences. The
-       logic's self-checking bench is not built yet (pending).
+     - The logic bench (tests/cases/lna_ctrl_tb.sv against its own reference
+       model, pulses down to 10 ps and hg edges at every cycle of the count)
+       and, at transistor level, benches/pd_pulse.sp in ``make records``.
    * - R5
      - One wake run with both modes takes about 15 min a corner, and CI about
        40 min.
@@ -119,8 +125,8 @@ README gives the rows' figures and the run that made them.
      - low
      - Ld of 2 nH with a 400 ohm res_high_po across the tank holds S21 near
        16 dB at tt. The buffer runs 5 mA on vddb.
-     - sp_hg. The model's clipping and the IIP3 row land with the model
-       (pending).
+     - sp_hg. The model bench prints IIP3 with the follower's third order
+       and compression with the sink's limit (row iip3_hg).
    * - S1
      - At ss_cold the wake bench took its final level in the last 150 ns
        while the 1 us filter was still settling, so a slow wake-up could pass.
@@ -176,9 +182,12 @@ README gives the rows' figures and the run that made them.
        -12 dBm at the output, -4 dBm at the tank), so a model of M1 alone
        would read about 8 dB too high.
      - low
-     - The model must include the follower's gm, gmb and the limit of its
-       sink current.
-     - Not built yet: the model and the row iip3_hg are pending.
+     - The model bench runs the follower alone with two tones at its input
+       and adds its third order to M1's. At tt the follower's part is
+       -4.4 dBm and M1's +1.2 dBm, for -5.4 dBm in all (``make records``).
+       Compression takes the sink current's limit.
+     - The model bench at every corner (row iip3_hg), and the transistor
+       two-tone run at tt in ``make records``.
    * - P5
      - A stand-in with 29 cells and the tone took 64 s of CPU for 200 ns, so
        ten 800 ns wake runs cost at least 43 CPU minutes.
@@ -238,6 +247,39 @@ README gives the rows' figures and the run that made them.
        schematic.
      - sp_hg and sp_lp at every corner (rows s11_hg, s11_lp and the -10 dB
        budget rows).
+   * - L5
+     - The pd pin drove en_b, about 1 pF of analog gates (the buffer's 300 um
+       header, the vcas feed switch and three clamps), through a buf_2 that
+       synthesis inserted, and en, the reference switch of about 0.2 pF,
+       through another buf_2 at its capacitance limit at the slow corner.
+     - medium
+     - en_b comes from a buf_8 and en from a buf_4, both placed by name in
+       the RTL and kept by the flow. The pd pin sees 16.2 fF, hg 4.9 fF and
+       clk 1.1 fF at tt (charge over swing). Pulses at the pd pin of 0.05 to
+       0.5 ns at tt and ss_cold either leave vbias within 0.1 mV or set byp
+       (``make records``).
+     - The flow's check of the kept cells, benches/pins.sp and
+       benches/pd_pulse.sp in ``make records``, and the wake and supply
+       benches, which run the new netlist.
+   * - L6
+     - rfout steps by about 270 mV into 50 ohm at the pd edge, and no bench
+       printed it.
+     - low
+     - The wake benches print the step as glitch_mv, the peak of rfout
+       averaged over one period of the tone. The faster en_b edge of L5 made
+       it 354.5 mV at tt, high-gain and low-power alike (``make records``).
+       The datasheet states it. It lasts about 1 ns.
+     - wake_hg and wake_lp at every corner print glitch_mv, with no row.
+   * - Mode change
+     - No bench toggled hg while awake.
+     - low
+     - benches/mode_lp_hg.sp and mode_hg_lp.sp wake the amplifier, toggle hg at
+       490 ns and time the tone's entry into 1 dB of the new mode's AC level.
+       The sequencer sets byp 79 ns after the edge, and the tone settles in
+       136 to 206 ns at tt and ss_cold, both ways (``make records``). No
+       change to the sequencer or the bias was needed.
+     - ``make records`` (rows at most 500 ns and the final gap within
+       0.5 dB in benches/mode_change.toml), outside CI.
    * - Q1
      - The changed plan went to one more reader with only the specification
        and the plan, who built a copy of the amplifier with the kit's devices.
@@ -300,3 +342,62 @@ README gives the rows' figures and the run that made them.
        twice. lna_buffer has estimates on its input and output in the top
        level.
      - sp_hg and sp_lp on the extracted core at every corner.
+   * - T1
+     - If the model held the tank at its design values, the MIM and
+       res_high_po spread of the slow and fast corners would cost the tank
+       1.0 to 1.6 dB (by hand) and break the 1.0 dB agreement.
+     - medium
+     - No change. The model bench already runs the tank's MIM and resistor at
+       each corner's resistor and capacitor section and uses their values.
+       Only the sizes are design values. The plan now says so.
+     - Row model_agreement at every corner: 0.14 to 0.24 dB on the extracted
+       core, and 0.13 to 0.16 dB at the supply and temperature edges
+       (``make records``).
+   * - T2
+     - The plan listed C_gd with its Miller share as gate shunt beside M1's
+       y-parameters, so it would count C_gd twice (82 to 195 fF, by hand
+       -0.6 to -1.5 dB of S21).
+     - medium
+     - No change to the model, which takes C_gd once, inside the stage's
+       measured gate admittance. The plan's wording was wrong and is fixed.
+     - Row model_agreement, and the model's S21 and S11 against frequency at
+       tt in the datasheet.
+   * - T3
+     - en_b's rising edge from the buf_8 into 1 pF takes 2.4 to 3.3 ns at the
+       slow corners in the kit's Liberty, beyond its 1.5 ns tables.
+     - medium
+     - No change. Only the falling edge (under 0.9 ns) wakes the amplifier,
+       and the rising one starts power-down. The flow's SDC puts 1 pF on en_b
+       and keeps the buf_8, and the transients simulate the edge at
+       transistor level.
+     - The supply and wake benches at every corner.
+   * - T4
+     - The transients simulate the netlist before clock-tree synthesis, which
+       adds three clkbuf_2 on gclk (about 0.4 ns and 11 nW each at ff, 100 C).
+     - medium
+     - Not fixed. The registers reload their reset values at the short edge
+       of the pd fall, so the extra delay moves no decision, and 3 x 11 nW is
+       about 20 nA against 1 uA. The README names the netlist that the
+       transients simulate.
+     - The logic bench with the reset race, the flow's hold slack at the
+       fast corner, and row ipd.
+   * - T5
+     - The plan gave the release as 406 to 438 ns in one place and 400 to
+       470 ns in another. With clk high at the pd edge the fourteenth gated
+       edge comes 12.5 to 13 periods later.
+     - low
+     - The plan gives 391 to 438 ns in both places. A high hg at wake-up is
+       not taken for an edge, because the edge detector loads the
+       synchroniser until the release is through.
+     - The logic bench checks the edge at which byp falls for both clock
+       phases at the pd edge and both hg levels, and the wake benches run
+       with clk high at the pd edge.
+   * - T6
+     - A pd pulse shorter than the flops' minimum reset pulse (0.30 ns at tt,
+       0.55 ns at ss, -40 C in the kit's Liberty) can leave the count in any
+       state.
+     - low
+     - No change. While byp_q is set the count runs through all sixteen
+       states, so any state releases, at most sixteen cycles late. Such a
+       pulse moves en_b by about 0.3 V at most.
+     - benches/pd_pulse.sp at tt, ss_cold and ff_hot in ``make records``.

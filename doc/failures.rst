@@ -162,3 +162,54 @@ Slow cascode bias at wake-up
    above its settled level. The feed is now 15 kohm and the diode W/L = 1/1.3,
    which gives vcas 1.04 to 1.21 V over the corners, and that case wakes in
    229 ns with the last 150 ns 0.21 dB below the settled level.
+
+Model's gate taken as reciprocal
+   The first model used M1's C_gs for the coupling from source to gate as well
+   as from gate to source. At tt it read S11 of -10.2 dB at 2.44 GHz where the
+   transistors read -25.5 dB. Driving the stage's source moves the mid node
+   through the channel, so M1's C_gd carries current too, and the gate saw
+   421 fF from the source against 200 fF from the gate side. The model now
+   takes each of the stage's y-parameters from its own AC run, and the same
+   case reads -35.6 dB against -25.5 dB, both deep in the notch.
+
+Cascode gate held ideally in the model's stage run
+   The model bench first held vcas with a voltage source, which shorts the
+   2 pF decoupling that really holds M2's gate at RF (33 ohm at 2.44 GHz).
+   Low-power S21 read 0.64 dB above the transistors at tt. vcas is now fed
+   through 100 kohm, so the block's own decoupling holds it, and the error is
+   0.02 dB.
+
+All of the gate's conductance counted as noise
+   The model first charged 4kT times the whole real part of the gate's
+   admittance (0.39 mS at tt, high-gain) as thermal noise, and read NF 0.45 dB
+   above the transistors. Most of that conductance comes from C_gd against the
+   moving mid node and is not a resistor. Only Rb (from a 100 kHz run) and the
+   bank's switches are noisy now, and the model reads 0.21 dB high at tt.
+
+IIP3 of M1 alone
+   The model's first IIP3 came from M1's gm, gm2 and gm3 alone, +1.2 dBm at tt.
+   Two 50 mV tones at the follower's input give the follower an IIP3 of its own,
+   which referred to the input is -4.4 dBm at tt, so the follower sets the
+   amplifier's IIP3 (-5.4 dBm with both). The model bench now runs the follower
+   with two tones and adds both parts.
+
+Wake-up taken as an RC from the start
+   The model's first wake-up used the bypassed filter's time constant alone
+   (1.5 kohm and 4 pF, 6 ns) and gave 20 ns at tt, against 159 ns from the
+   transient. iref charges the whole bias net (about 4 pF with the mirror's and
+   the sink's gates) at 12 to 15 mV/ns until the diode takes over, and M1's
+   gate then follows through Rb and its weak bypass while it also charges Cb
+   (3 pF). The model now steps through both, and reads 142 ns at tt.
+
+en driven at its limit
+   The flow timed en, which drives the reference switch (about 0.2 pF), from a
+   buf_2 that Yosys put on the output. At the slow corner it sat exactly at the
+   cell's capacitance and slew limits (0.199 pF, 1.5 ns), and the flow could
+   not resize it because the outputs are kept. A buf_4 is now placed by name.
+
+Reset at time zero in Icarus
+   With pd high from its declaration alone, Icarus saw no event on pd at time
+   zero, so the registers never ran their reset branch and byp stayed X after
+   the wake. The reset test assigns pd in an initial block, which the
+   asynchronous reset sees, and says that it does not cover the declaration
+   case.

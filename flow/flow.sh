@@ -87,6 +87,11 @@ worst() {
 setup_slack=$(worst "${setup[@]}") || { echo "unparsed setup slack: ${setup[*]}" >&2; exit 1; }
 hold_slack=$(worst "${hold[@]}") || { echo "unparsed hold slack: ${hold[*]}" >&2; exit 1; }
 
+# Area
+die_area=$(sed -n 's/^\s*"finish__design__die__area": \([0-9.]*\),\?$/\1/p' "$logs/6_report.json" | tail -n 1)
+[ -n "$die_area" ] || { echo "no die area in 6_report.json" >&2; exit 1; }
+
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = $hold_slack"
 echo "route_violations = $violations"
+echo "die_area_um2 = $die_area"

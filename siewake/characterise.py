@@ -246,18 +246,23 @@ wrdata bank.dat i(vg)
 """
 
 
-def buffer_deck(header, netlist, op, c_out):
-    return f"""model bench: lna_buffer into 50 ohm
-{header_lines(header, netlist)}
-Vin in 0 dc {op["drain"]} ac 1
-Vbn vbn 0 {op["vbn"]}
+def buffer_around(op, c_out):
+    """The follower at its operating point, into the 50 ohm load and the output's wiring."""
+    return f"""Vbn vbn 0 {op["vbn"]}
 Vc vcas 0 {op["vcas"]}
 Venb en_b 0 0
 Vddb vddb 0 {{vdd}}
 Xbuffer in out vbn vcas en_b vddb 0 lna_buffer
 Rl out 0 50 noisy=0
 Cwire out 0 {c_out}
+"""
 
+
+def buffer_deck(header, netlist, op, c_out):
+    return f"""model bench: lna_buffer into 50 ohm
+{header_lines(header, netlist)}
+Vin in 0 dc {op["drain"]} ac 1
+{buffer_around(op, c_out)}
 .control
 op
 wrdata buffer_op.dat i(vddb)
@@ -275,14 +280,7 @@ def follower_tones_deck(header, netlist, op, c_out):
 {header_lines(header, netlist)}
 Vtone1 tone 0 dc {op["drain"]} sin({op["drain"]} {FOLLOWER_TONE_V} {TONES[0]})
 Vtone2 in tone dc 0 sin(0 {FOLLOWER_TONE_V} {TONES[1]})
-Vbn vbn 0 {op["vbn"]}
-Vc vcas 0 {op["vcas"]}
-Venb en_b 0 0
-Vddb vddb 0 {{vdd}}
-Xbuffer in out vbn vcas en_b vddb 0 lna_buffer
-Rl out 0 50 noisy=0
-Cwire out 0 {c_out}
-
+{buffer_around(op, c_out)}
 .control
 tran 4p {TONE_WINDOW[1]} 0 4p
 linearize v(out)

@@ -254,6 +254,22 @@ def nf_db(s_out, h, r_source=50.0, t0=T0):
 
 # wake-up envelope
 
+def _periodic_grid(t, v, period, periods):
+    """v on a uniform grid with a whole number of points per period, and the window's width in points."""
+    if t.size < 2:
+        raise ValueError("t needs at least two points")
+    points = math.ceil(period / np.median(np.diff(t)))
+    if points < 8:
+        raise ValueError(f"time step too coarse for {1 / period:g} Hz ({points} points a period, need 8)")
+    step = period / points
+    count = int(math.floor((t[-1] - t[0]) / step * (1 + 1e-12))) + 1
+    width = int(periods) * points
+    if count < width:
+        raise ValueError(f"record of {t[-1] - t[0]:g} s is shorter than the {periods}-period window")
+    grid = t[0] + step * np.arange(count)
+    return grid, np.interp(grid, t, v), step, width
+
+
 def envelope(t, v, f0, periods=4):
     """Peak amplitude of the tone at f0 in v(t).
 
@@ -269,19 +285,7 @@ def envelope(t, v, f0, periods=4):
         raise ValueError(f"periods must be a positive whole number, got {periods!r}")
     period = 1 / f0
 
-    # uniform grid
-    if t.size < 2:
-        raise ValueError("t needs at least two points")
-    points = math.ceil(period / np.median(np.diff(t)))
-    if points < 8:
-        raise ValueError(f"time step too coarse for {f0:g} Hz ({points} points a period, need 8)")
-    step = period / points
-    count = int(math.floor((t[-1] - t[0]) / step * (1 + 1e-12))) + 1
-    width = int(periods) * points
-    if count < width:
-        raise ValueError(f"record of {t[-1] - t[0]:g} s is shorter than the {periods}-period window")
-    grid = t[0] + step * np.arange(count)
-    samples = np.interp(grid, t, v)
+    grid, samples, step, width = _periodic_grid(t, v, period, periods)
 
     # mix down and average
     baseband = samples * np.exp(-2j * np.pi * f0 * (grid - t[0]))
@@ -349,6 +353,24 @@ def window_level(t, amplitude, t_from, t_to):
     return float(mean), float(20 * np.log10(end / start))
 
 
+def edge_time(t, v, level, rising, after=-math.inf, name="signal"):
+    """First time after `after` that v passes level in the given direction, interpolated."""
+    t, v = _pair("t", t, name, v, complex_ok=False)
+    side = v > level if rising else v < level
+    found = np.nonzero(side & (t > after))[0]
+    if found.size == 0 or found[0] == 0 or side[found[0] - 1]:
+        raise ValueError(f"{name} never {'rises' if rising else 'falls'} through {level:g} after {after:g} s")
+    i = found[0]
+    return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+
+
+def awake_gain(folder, vdd):
+    """Voltage gain from the AC run at the awake operating point (op.dat, final.dat), EMF to load."""
+    require_released(os.path.join(folder, "op.dat"), vdd)
+    _, final = read_wrdata(os.path.join(folder, "final.dat"), [("out", True)])
+    return 2 * abs(final["out"][0])
+
+
 def require_released(path, vdd):
     """Read the byp level that a deck wrote from its operating point, and fail unless it is low.
 
@@ -379,19 +401,7 @@ def baseband_peak(t, v, f0, t_start, periods=1):
         raise ValueError(f"periods must be a positive whole number, got {periods!r}")
     period = 1 / f0
 
-    # uniform grid
-    if t.size < 2:
-        raise ValueError("t needs at least two points")
-    points = math.ceil(period / np.median(np.diff(t)))
-    if points < 8:
-        raise ValueError(f"time step too coarse for {f0:g} Hz ({points} points a period, need 8)")
-    step = period / points
-    count = int(math.floor((t[-1] - t[0]) / step * (1 + 1e-12))) + 1
-    width = int(periods) * points
-    if count < width:
-        raise ValueError(f"record of {t[-1] - t[0]:g} s is shorter than the {periods}-period window")
-    grid = t[0] + step * np.arange(count)
-    samples = np.interp(grid, t, v)
+    grid, samples, step, width = _periodic_grid(t, v, period, periods)
 
     # sliding mean
     total = np.concatenate([[0], np.cumsum(samples)])
