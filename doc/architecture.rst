@@ -56,7 +56,7 @@ Blocks
        the sink's cascode are added)
      - no
    * - lna_ctrl
-     - sequencer in SystemVerilog, synthesised to 35 sky130_fd_sc_hd cells,
+     - sequencer in SystemVerilog, synthesised to 33 sky130_fd_sc_hd cells,
        simulated at transistor level in every transient. en_b comes from a
        buf_8 and en from a buf_4, both placed by name (*changed*: synthesis
        had put a buf_2 on each)
@@ -193,7 +193,7 @@ every corner in the kit's Liberty. Its rising edge takes up to 3.3 ns at
 ss, -40 C, beyond the 1.5 ns that the Liberty tables cover, which matters
 only as power-down starts, and the transients simulate it at transistor
 level. A pd pulse shorter than the buffers can pass moves en_b by less than
-0.2 V. At tt, ss_cold and ff_hot a pulse that moved vbias by more than 0.1 mV
+0.2 V. At tt, ss_cold and ff_hot a pulse that moved vbias by more than 0.07 mV
 had set byp.
 
 Model

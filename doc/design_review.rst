@@ -46,9 +46,10 @@ README gives the rows' figures and the run that made them.
      - supply bench at every corner (row ipd), clock running through
        power-down. The kit's standard-cell SPICE has no junction areas, so the
        bench leaves out the cells' junction leakage. The kit's Liberty at ff,
-       100 C, 1.95 V sums the sequencer's 33 cells to 0.26 uA, which the
-       1 uA limit still holds with the 0.015 uA that the bench reads at
-       ff_hot on the extracted core.
+       100 C, 1.95 V sums the sequencer's 33 cells and the flow's three clock
+       buffers to 0.28 uA, which the 1 uA limit still holds with the
+       0.016 uA that the bench reads at ff_hot on the extracted core (clean
+       CI run of commit ee000a6).
    * - R2
      - The configuration of kind models simulates whatever netlist it names, so
        an open via in a drawn block would still pass every RF row.
@@ -256,8 +257,8 @@ README gives the rows' figures and the run that made them.
      - en_b comes from a buf_8 and en from a buf_4, both placed by name in
        the RTL and kept by the flow. The pd pin sees 16.2 fF, hg 4.9 fF and
        clk 1.1 fF at tt (charge over swing). Pulses at the pd pin of 0.05 to
-       0.5 ns at tt and ss_cold either leave vbias within 0.1 mV or set byp
-       (``make records``).
+       0.5 ns at tt, ss_cold and ff_hot either leave vbias within 0.07 mV or
+       set byp (``make records``).
      - The flow's check of the kept cells, benches/pins.sp and
        benches/pd_pulse.sp in ``make records``, and the wake and supply
        benches, which run the new netlist.
