@@ -48,8 +48,8 @@ module lna_ctrl (
     // en_b carries about 1 pF of analog gates (the buffer's 300 um header,
     // the cascode feed switch and the clamps). A buf_8 placed by name drives
     // it, so the pd pin sees a few standard-cell inputs. Its two stages pass a
-    // pd pulse later and narrower than pd_inverter and bypass_or do, so byp is
-    // set whenever en_b moves.
+    // pd pulse later and narrower than pd_inverter and bypass_or do, so a pulse
+    // that moves en_b enough to disturb the bias also sets byp.
     (* keep *)
     sky130_fd_sc_hd__buf_8 en_b_driver (
         .A(pd),

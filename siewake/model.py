@@ -315,20 +315,21 @@ class Amplifier:
         w = 2 * math.pi * f
         return np.linalg.solve(self.nodal(w), [gate_current, source_current])
 
-    def transfer(self, f):
-        """Output per volt of source EMF."""
+    def driven(self, f):
+        """Gate and source voltages per volt of source EMF."""
         w = 2 * math.pi * f
         v_th, z_th = self.source_side(w)
-        v_gate, v_source = self.response(f, gate_current=v_th / (z_th + self.gate_coil(w)))
-        return self.to_output(f, v_gate, v_source)
+        return self.response(f, gate_current=v_th / (z_th + self.gate_coil(w)))
+
+    def transfer(self, f):
+        """Output per volt of source EMF."""
+        return self.to_output(f, *self.driven(f))
 
     def s21(self, f):
         return 2 * self.transfer(f)
 
     def vgs_transfer(self, f):
-        w = 2 * math.pi * f
-        v_th, z_th = self.source_side(w)
-        v_gate, v_source = self.response(f, gate_current=v_th / (z_th + self.gate_coil(w)))
+        v_gate, v_source = self.driven(f)
         return v_gate - v_source
 
     # noise
@@ -340,23 +341,19 @@ class Amplifier:
         _, z_th = self.source_side(w)
         z_gate_branch = z_th + self.gate_coil(w)
         _, z_coil_source = self.source_branch(w)
-        _, y_tank = self.drain_admittance(w)
-        y_drain, _ = self.drain_admittance(w)
+        y_drain, y_tank = self.drain_admittance(w)
 
-        def out_from_gate(current):
-            return abs(self.to_output(f, *self.response(f, gate_current=current))) ** 2
+        def output_power(gate=0.0, source=0.0, channel=0.0):
+            """Output per ampere squared of a current into the gate node, the source node, or M1's channel."""
+            v_gate, v_source = self.response(f, gate_current=gate, source_current=source + channel)
+            return abs(self.to_output(f, v_gate, v_source, injected=channel)) ** 2
 
-        def out_from_channel(current):
-            v_gate, v_source = self.response(f, source_current=current)
-            return abs(self.to_output(f, v_gate, v_source, injected=current)) ** 2
-
-        coil_lg = four_kt * self.d.coil_resistance(self.d.lg) * out_from_gate(1 / z_gate_branch)
+        coil_lg = four_kt * self.d.coil_resistance(self.d.lg) * output_power(gate=1 / z_gate_branch)
         # Only Rb and the bank's switches are thermal. The rest of the gate's
         # conductance comes from C_gd working against the moving mid node.
-        gate_loss = four_kt * (p.g_bias_resistor + p.g_bank) * out_from_gate(1.0)
-        coil_ls = four_kt * self.d.coil_resistance(self.d.ls) * abs(
-            self.to_output(f, *self.response(f, source_current=1 / z_coil_source))) ** 2
-        channel = p.drain_noise * out_from_channel(1.0)
+        gate_loss = four_kt * (p.g_bias_resistor + p.g_bank) * output_power(gate=1.0)
+        coil_ls = four_kt * self.d.coil_resistance(self.d.ls) * output_power(source=1 / z_coil_source)
+        channel = p.drain_noise * output_power(channel=1.0)
         tank = four_kt * y_tank.real * abs(self.follower_gain(f) / y_drain) ** 2
         follower = p.follower_noise
         source = 4 * BOLTZMANN * T0 * R_SOURCE * abs(self.transfer(f)) ** 2
@@ -400,6 +397,7 @@ class Amplifier:
         """Input 1 dB compression: the stage's third order, or the follower's sink, whichever comes first."""
         p = self.p
         epsilon = self.third_order(f, 1.0) * (1 + p.gm * self.channel_feedback(f))
+        # a third order that expands the gain gives no compression of its own
         if (epsilon / p.gm).real < 0:
             amplitude_sq = (1 - 10 ** (-1 / 20)) * p.gm / (0.75 * abs(epsilon))
             stage = 10 * math.log10(amplitude_sq / abs(self.vgs_transfer(f)) ** 2 / (8 * R_SOURCE) / 1e-3)
@@ -448,7 +446,3 @@ class Amplifier:
         if outside.size and outside[-1] == times.size - 1:
             raise ValueError(f"the gate is not within {v_error * 1e3:.1f} mV of its bias after {stop:g} s")
         return float(times[outside[-1] + 1]) if outside.size else 0.0
-
-
-def s21_db(parameters, f=F_CENTRE):
-    return 20 * math.log10(abs(Amplifier(parameters).s21(f)))

@@ -434,3 +434,38 @@ def test_iip3_from_a_cubic():
     assert measure.iip3_dbm(p_in, (f1 + f2) / 2, (low + high) / 2) == pytest.approx(expected, abs=0.01)
     with pytest.raises(ValueError):
         measure.iip3_dbm(p_in, f1, 0.0)
+
+
+# edges and the awake level
+
+def test_edge_time_of_a_ramp_both_ways():
+    t = np.linspace(0, 10e-9, 101)
+    v = np.interp(t, [0, 2e-9, 3e-9, 6e-9, 7e-9], [0, 0, 1.8, 1.8, 0])
+    assert measure.edge_time(t, v, 0.9, rising=True) == pytest.approx(2.5e-9, rel=1e-6)
+    assert measure.edge_time(t, v, 0.9, rising=False, after=3e-9) == pytest.approx(6.5e-9, rel=1e-6)
+    assert measure.edge_time(t, v, 0.45, rising=False, after=3e-9) == pytest.approx(6.75e-9, rel=1e-6)
+    with pytest.raises(ValueError):
+        measure.edge_time(t, v, 0.9, rising=True, after=3e-9)
+    with pytest.raises(ValueError):
+        measure.edge_time(t, np.full(t.size, 1.8), 0.9, rising=False)
+    with pytest.raises(ValueError):
+        measure.edge_time(t, v[:-1], 0.9, rising=True)
+
+
+def write_awake(folder, byp, out):
+    (folder / "op.dat").write_text(f" 0.000000e+00  {byp:e}\n")
+    (folder / "final.dat").write_text(f" 2.440000e+09  {out.real:e}  {out.imag:e}\n")
+
+
+def test_awake_gain_reads_the_ac_level(tmp_path):
+    write_awake(tmp_path, 1e-6, 1.5 - 2j)
+    assert measure.awake_gain(str(tmp_path), 1.8) == pytest.approx(5.0)
+
+
+def test_awake_gain_refuses_a_set_register_or_missing_run(tmp_path):
+    write_awake(tmp_path, 1.7, 1.5 - 2j)
+    with pytest.raises(ValueError):
+        measure.awake_gain(str(tmp_path), 1.8)
+    (tmp_path / "op.dat").unlink()
+    with pytest.raises(ValueError):
+        measure.awake_gain(str(tmp_path), 1.8)
