@@ -8,7 +8,7 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 CTRL_PORTS := clk pd hg en en_b byp mode mode_b
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl layout plots venv tables test tt signoff crossings records
+.PHONY: all ctrl layout plots antenna venv tables test tt signoff crossings records
 
 all: venv ctrl layout
 
@@ -34,6 +34,10 @@ plots: layout
 	for block in $(DRAWN); do \
 		klayout -zz -r layout/plot.py -rd gds=build/layout/$$block.gds -rd png=doc/layout/$$block.png || exit 1; \
 	done
+
+# Magic's antenna check of every drawn block, which the sign-off's DRC leaves out
+antenna: layout
+	$(VENV_PYTHON) layout/antenna.py $(DRAWN)
 
 # Python environment for the post scripts, the sizing tables and the tests
 VENV := build/venv

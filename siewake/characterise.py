@@ -213,7 +213,7 @@ wrdata stage_source.dat i(vg) i(vsrc) i(vd)
 alter vsrc acmag=0
 alter vd acmag=1
 ac lin 1 {F_CENTRE} {F_CENTRE}
-wrdata stage_drain.dat i(vd)
+wrdata stage_drain.dat i(vg) i(vsrc) i(vd)
 alter vd acmag=0
 alter vrfin acmag=1
 ac lin 1 {F_CENTRE} {F_CENTRE}
@@ -380,13 +380,13 @@ def characterise(folder, header, netlist, vdd, temp_c, mode):
     _, gate_low = read(folder, "stage_gate_low.dat", [("g", True)])
     _, gate_bypass = read(folder, "stage_gate_bypass.dat", [("g", True)])
     _, source = read(folder, "stage_source.dat", [("g", True), ("s", True), ("d", True)])
-    _, drain = read(folder, "stage_drain.dat", [("d", True)])
+    _, drain = read(folder, "stage_drain.dat", [("g", True), ("s", True), ("d", True)])
     _, rfin = read(folder, "stage_rfin.dat", [("r", True), ("l", True)])
     _, noise = read(folder, "stage_noise.dat", [("onoise", False)])
     # currents into the block: -i(V) for a source from the port to ground
     y_gg, y_sg, y_dg = -one(gate, "g"), -one(gate, "s"), -one(gate, "d")
     y_gs, y_ss, y_ds = -one(source, "g"), -one(source, "s"), -one(source, "d")
-    y_dd = -one(drain, "d")
+    y_gd, y_sd, y_dd = -one(drain, "g"), -one(drain, "s"), -one(drain, "d")
     y_rr, y_lr = -one(rfin, "r"), -one(rfin, "l")
     gm_rf = -y_sg.real
     cgs = -y_sg.imag / w
@@ -431,6 +431,8 @@ def characterise(folder, header, netlist, vdd, temp_c, mode):
         c_gate_source=-y_gs.imag / w, g_gate_source=-y_gs.real,
         g_drain_gate=y_dg.real, c_drain_gate=y_dg.imag / w,
         g_drain_source=-y_ds.real, c_drain_source=-y_ds.imag / w,
+        g_gate_drain=-y_gd.real, c_gate_drain=-y_gd.imag / w,
+        g_source_drain=-y_sd.real, c_source_drain=-y_sd.imag / w,
         g_out=max(y_dd.real, 0.0), c_out=y_dd.imag / w,
         drain_noise=float(noise["onoise"][0]) ** 2,
         cb=cb, c_rfin_block=max(y_rr.imag / w - cb, 0.0),

@@ -71,6 +71,17 @@ def im_zin_approx(f, cgs, cf, ls):
     return -(-2 * cgs * cf * w * ls / (cgs + cf) ** 2 + 1 / (w * (cgs + cf)))
 
 
+def im_zin_derived(f, cgs, cf, ls):
+    """Imaginary part of the bracket of eq. (5) to first order in L_s and R.
+
+    Eq. (7) as printed carries 2*C_gs*C_F where this expansion gives C_gs**2,
+    so the two agree only when C_F = C_gs/2. The model itself solves the full
+    network and uses neither.
+    """
+    w = 2 * math.pi * f
+    return -1 / (w * (cgs + cf)) + w * ls * cgs ** 2 / (cgs + cf) ** 2
+
+
 def gm_effective(f, gm, cgs, cf, r_source=R_SOURCE):
     """Effective transconductance at resonance with a matched input.
 
@@ -103,6 +114,10 @@ class Parameters:
     c_drain_gate: float
     g_drain_source: float
     c_drain_source: float
+    g_gate_drain: float
+    c_gate_drain: float
+    g_source_drain: float
+    c_source_drain: float
     g_out: float
     c_out: float
     drain_noise: float
@@ -153,7 +168,8 @@ class Parameters:
 
 NONNEGATIVE = {"gmb", "csb", "g_gate", "g_out", "g_bank", "g_follower", "c_wire_rfin", "c_wire_lgin",
                "c_wire_gate", "c_wire_source", "c_wire_drain", "c_rfin_block"}
-SIGNED = {"gm3", "gm2", "temp_c", "g_gate_source", "c_drain_gate", "c_drain_source"}
+SIGNED = {"gm3", "gm2", "temp_c", "g_gate_source", "c_drain_gate", "c_drain_source",
+          "g_gate_drain", "c_gate_drain", "g_source_drain", "c_source_drain"}
 TUPLES = {"follower_freq", "follower_gain_re", "follower_gain_im"}
 
 
@@ -223,20 +239,24 @@ class Amplifier:
         self.p = parameters
         self.d = design
 
-    # stage y-parameters with the drain held
+    # stage y-parameters
     # Each is a conductance and a capacitance taken at 2.44 GHz. The gate sees
     # more than C_gs from the source, because M1's C_gd meets the mid node,
     # which the source drives through the channel; the drain terms carry the
-    # cascode's loss and delay.
+    # cascode's loss and delay. The drain's return to the gate is a few fF of
+    # layout coupling, but the tank swings several times the gate voltage, so
+    # it moves the input reactance by about 6 ohm at tt.
     def stage(self, w):
         p = self.p
         y_gg = p.g_gate + 1j * w * p.c_gate
         y_gs = -(p.g_gate_source + 1j * w * p.c_gate_source)
+        y_gd = -(p.g_gate_drain + 1j * w * p.c_gate_drain)
         y_sg = -(p.gm + 1j * w * p.cgs)
         y_ss = p.gm + p.gmb + 1j * w * (p.cgs + p.csb)
+        y_sd = -(p.g_source_drain + 1j * w * p.c_source_drain)
         y_dg = p.g_drain_gate + 1j * w * p.c_drain_gate
         y_ds = -(p.g_drain_source + 1j * w * p.c_drain_source)
-        return y_gg, y_gs, y_sg, y_ss, y_dg, y_ds
+        return np.array([[y_gg, y_gs, y_gd], [y_sg, y_ss, y_sd], [y_dg, y_ds, 0.0]])
 
     def source_branch(self, w):
         d = self.d
@@ -260,14 +280,17 @@ class Amplifier:
         return 1j * w * self.d.lg + self.d.coil_resistance(self.d.lg)
 
     def nodal(self, w, with_source=True):
-        """Gate and source node matrix; the input ladder is folded in when with_source is set."""
-        y_gg, y_gs, y_sg, y_ss, _, _ = self.stage(w)
+        """Gate, source and drain node matrix; the input ladder is folded in when with_source is set."""
+        matrix = self.stage(w)
         y_branch, _ = self.source_branch(w)
-        y_gate = y_gg + self.gate_shunt(w)
+        y_drain, _ = self.drain_admittance(w)
+        matrix[0, 0] += self.gate_shunt(w)
         if with_source:
             _, z_th = self.source_side(w)
-            y_gate = y_gate + 1 / (z_th + self.gate_coil(w))
-        return np.array([[y_gate, y_gs], [y_sg, y_ss + y_branch]])
+            matrix[0, 0] += 1 / (z_th + self.gate_coil(w))
+        matrix[1, 1] += y_branch
+        matrix[2, 2] += y_drain
+        return matrix
 
     def drain_admittance(self, w):
         p = self.p
@@ -288,7 +311,7 @@ class Amplifier:
     def gate_impedance(self, f):
         """Eq. (5) less s*L_g, with C_gd, the body effect, the coil loss and the bank's loss."""
         w = 2 * math.pi * f
-        v_gate, _ = np.linalg.solve(self.nodal(w, with_source=False), [1.0, 0.0])
+        v_gate, _, _ = np.linalg.solve(self.nodal(w, with_source=False), [1.0, 0.0, 0.0])
         return v_gate
 
     def input_impedance(self, f):
@@ -303,33 +326,26 @@ class Amplifier:
         z_in = self.input_impedance(f)
         return (z_in - R_SOURCE) / (z_in + R_SOURCE)
 
-    def to_output(self, f, v_gate, v_source, injected=0.0):
-        """Output voltage from the gate and source voltages, plus a current injected in M1's channel."""
+    def response(self, f, gate_current=0.0, source_current=0.0, drain_current=0.0):
+        """Gate, source and drain voltages for currents into those nodes."""
         w = 2 * math.pi * f
-        _, _, _, _, y_dg, y_ds = self.stage(w)
-        i_drain = y_dg * v_gate + y_ds * v_source + injected
-        y_drain, _ = self.drain_admittance(w)
-        return -i_drain / y_drain * self.follower_gain(f)
-
-    def response(self, f, gate_current=0.0, source_current=0.0):
-        w = 2 * math.pi * f
-        return np.linalg.solve(self.nodal(w), [gate_current, source_current])
+        return np.linalg.solve(self.nodal(w), [gate_current, source_current, drain_current])
 
     def driven(self, f):
-        """Gate and source voltages per volt of source EMF."""
+        """Gate, source and drain voltages per volt of source EMF."""
         w = 2 * math.pi * f
         v_th, z_th = self.source_side(w)
         return self.response(f, gate_current=v_th / (z_th + self.gate_coil(w)))
 
     def transfer(self, f):
         """Output per volt of source EMF."""
-        return self.to_output(f, *self.driven(f))
+        return self.driven(f)[2] * self.follower_gain(f)
 
     def s21(self, f):
         return 2 * self.transfer(f)
 
     def vgs_transfer(self, f):
-        v_gate, v_source = self.driven(f)
+        v_gate, v_source, _ = self.driven(f)
         return v_gate - v_source
 
     # noise
@@ -341,12 +357,14 @@ class Amplifier:
         _, z_th = self.source_side(w)
         z_gate_branch = z_th + self.gate_coil(w)
         _, z_coil_source = self.source_branch(w)
-        y_drain, y_tank = self.drain_admittance(w)
+        _, y_tank = self.drain_admittance(w)
+        follower = abs(self.follower_gain(f)) ** 2
 
-        def output_power(gate=0.0, source=0.0, channel=0.0):
-            """Output per ampere squared of a current into the gate node, the source node, or M1's channel."""
-            v_gate, v_source = self.response(f, gate_current=gate, source_current=source + channel)
-            return abs(self.to_output(f, v_gate, v_source, injected=channel)) ** 2
+        def output_power(gate=0.0, source=0.0, channel=0.0, drain=0.0):
+            """Output per ampere squared of a current into the gate, source or drain node, or M1's channel."""
+            _, _, v_drain = self.response(f, gate_current=gate, source_current=source + channel,
+                                          drain_current=drain - channel)
+            return abs(v_drain) ** 2 * follower
 
         coil_lg = four_kt * self.d.coil_resistance(self.d.lg) * output_power(gate=1 / z_gate_branch)
         # Only Rb and the bank's switches are thermal. The rest of the gate's
@@ -354,10 +372,9 @@ class Amplifier:
         gate_loss = four_kt * (p.g_bias_resistor + p.g_bank) * output_power(gate=1.0)
         coil_ls = four_kt * self.d.coil_resistance(self.d.ls) * output_power(source=1 / z_coil_source)
         channel = p.drain_noise * output_power(channel=1.0)
-        tank = four_kt * y_tank.real * abs(self.follower_gain(f) / y_drain) ** 2
-        follower = p.follower_noise
+        tank = four_kt * y_tank.real * output_power(drain=1.0)
         source = 4 * BOLTZMANN * T0 * R_SOURCE * abs(self.transfer(f)) ** 2
-        return 1 + (coil_lg + gate_loss + coil_ls + channel + tank + follower) / source
+        return 1 + (coil_lg + gate_loss + coil_ls + channel + tank + p.follower_noise) / source
 
     def nf_db(self, f):
         return 10 * math.log10(self.noise_factor(f))
@@ -365,7 +382,7 @@ class Amplifier:
     # linearity
     def channel_feedback(self, f):
         """v_gs per ampere injected in M1's channel, with the linear circuit around it."""
-        v_gate, v_source = self.response(f, source_current=1.0)
+        v_gate, v_source, _ = self.response(f, source_current=1.0, drain_current=-1.0)
         return v_gate - v_source
 
     def third_order(self, f, f_low):

@@ -6,6 +6,7 @@ import pathlib
 import sys
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -33,6 +34,19 @@ def test_eq5_meets_its_approximations():
     assert z.imag == pytest.approx(-155.40, rel=0.06)
 
 
+def test_eq7_against_the_expansion_of_eq5():
+    # Where the paper's assumptions hold (R = 0.5 ohm, omega*L_s = 1.5 ohm),
+    # the first-order form agrees with eq. (5) to a few ppm. The L_s term of
+    # eq. (7) as printed is 2*C_F/C_gs times the expansion's, here 0.38 ohm
+    # too much, which a tolerance of a few percent cannot see.
+    gm, ls = 1e-3, 0.1e-9
+    exact = model.zin_case_b(F, gm, CGS, CF, 0.0, ls).imag
+    derived = model.im_zin_derived(F, CGS, CF, ls)
+    assert exact == pytest.approx(derived, rel=1e-5)
+    assert model.im_zin_approx(F, CGS, CF, ls) - derived == pytest.approx(W * ls * 0.25, rel=1e-9)
+    assert abs(model.im_zin_approx(F, CGS, CF, ls) - exact) > 0.3
+
+
 def test_case_a_real_part_is_gm_ls_over_cgs():
     z = model.zin_case_a(F, GM, CGS, 5e-9, LS)
     assert z.real == pytest.approx(100.0, rel=1e-9)
@@ -55,7 +69,8 @@ def ideal(**changes):
     values = dict(
         mode="hg", temp_c=27.0, gm=GM, gm2=0.1, gm3=0.05, gmb=0.0, cgs=CGS, csb=0.0,
         c_gate=CGS + CF, g_gate=0.0, g_bias_resistor=1 / 15e3, g_gate_bypass=1 / 6e3, c_gate_source=CGS, g_gate_source=0.0, g_drain_gate=GM, c_drain_gate=0.0,
-        g_drain_source=GM, c_drain_source=0.0, g_out=0.0, c_out=1e-18,
+        g_drain_source=GM, c_drain_source=0.0, g_gate_drain=0.0, c_gate_drain=0.0, g_source_drain=0.0,
+        c_source_drain=0.0, g_out=0.0, c_out=1e-18,
         drain_noise=1e-30, cb=1.0, c_rfin_block=0.0, c_bank=1e-18, g_bank=0.0, c_tank=1.8e-12,
         r_damp=400.0, follower_freq=(1e9, 4e9), follower_gain_re=(0.5, 0.5), follower_gain_im=(0.0, 0.0),
         c_follower=1e-18, g_follower=0.0, follower_noise=1e-30, sink_current=5e-3, follower_ip3=1e6, c_wire_rfin=0.0,
@@ -84,7 +99,7 @@ def test_matched_gain_follows_gm_effective():
     amplifier = model.Amplifier(ideal(c_gate=CGS + cf), design)
     assert abs(amplifier.s11(F)) < 0.05
     v_th, z_th = amplifier.source_side(W)
-    v_gate, v_source = amplifier.response(F, gate_current=v_th / (z_th + amplifier.gate_coil(W)))
+    v_gate, v_source, _ = amplifier.response(F, gate_current=v_th / (z_th + amplifier.gate_coil(W)))
     drain_current = abs(GM * (v_gate - v_source))
     assert drain_current == pytest.approx(model.gm_effective(F, GM, CGS, cf), rel=0.05)
 
@@ -216,3 +231,144 @@ def test_wakeup_that_never_settles_fails():
     stuck = dict(r_bias_bypass=1e-3, g_gate_bypass=1.0, cb=3e-12, c_bias=40e-12, r_bias_filter=3e5)
     with pytest.raises(ValueError):
         model.Amplifier(ideal(**stuck), LOSSLESS).wakeup_s()
+
+
+# Degenerated memoryless stage: M1 with i = gm*v + gm2*v^2 + gm3*v^3 over a
+# 20 ohm source resistor, its gate driven straight from the EMF. The series
+# feedback gives the third-order coefficient
+#   b3 = (gm3*(1 + T) - 2*gm2^2*R) / (1 + T)^5,  b1 = gm/(1 + T),  T = gm*R,
+# so the gm2 term here is six times the gm3 term and of the opposite sign.
+R_DEGENERATION = 20.0
+GM2, GM3 = 0.1, 0.05
+
+
+def memoryless():
+    """A near-zero L_s whose coil resistance is R_DEGENERATION, tiny gate capacitances, no gate coil."""
+    ls = 1e-12
+    q = 2 * math.pi * F * ls / R_DEGENERATION
+    design = model.Design(lg=1e-15, ls=ls, l_route=0.0, coil_q=q)
+    parameters = ideal(gm2=GM2, gm3=GM3, cgs=1e-19, c_gate=1e-18, c_gate_source=1e-19)
+    return model.Amplifier(parameters, design)
+
+
+def closed_form_b1_b3(gm=GM, gm2=GM2, gm3=GM3, r=R_DEGENERATION):
+    loop = 1 + gm * r
+    return gm / loop, (gm3 * loop - 2 * gm2 ** 2 * r) / loop ** 5
+
+
+def dbm_of_emf(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (8 * 50) / 1e-3)
+
+
+def two_tone_balance(amplitude, gm=GM, gm2=GM2, gm3=GM3, r=R_DEGENERATION):
+    """IM3 and fundamental of the drain current, from the loop solved at every sample."""
+    samples = 2048
+    t = np.arange(samples) / samples
+    v_in = amplitude * (np.cos(2 * math.pi * 40 * t) + np.cos(2 * math.pi * 41 * t))
+    current = gm * v_in / (1 + gm * r)
+    for _ in range(60):
+        v = v_in - r * current
+        error = gm * v + gm2 * v ** 2 + gm3 * v ** 3 - current
+        slope = -(gm + 2 * gm2 * v + 3 * gm3 * v ** 2) * r - 1
+        current = current - error / slope
+    spectrum = np.abs(np.fft.rfft(current)) * 2 / samples
+    return spectrum[40], spectrum[39]
+
+
+def test_iip3_with_gm2_against_the_closed_form():
+    b1, b3 = closed_form_b1_b3()
+    expected = dbm_of_emf(math.sqrt(4 / 3 * abs(b1 / b3)))
+    amplifier = memoryless()
+    assert abs(amplifier.vgs_transfer(F)) == pytest.approx(1 / (1 + GM * R_DEGENERATION), rel=1e-3)
+    assert amplifier.iip3_parts_dbm()[0] == pytest.approx(expected, abs=0.02)
+    # without the gm2 products the same stage would read 6.7 dB higher
+    b1_only, b3_only = closed_form_b1_b3(gm2=0.0)
+    assert dbm_of_emf(math.sqrt(4 / 3 * abs(b1_only / b3_only))) - expected > 6
+
+
+def test_closed_form_against_a_harmonic_balance():
+    b1, b3 = closed_form_b1_b3()
+    amplitude = 2e-3
+    fundamental, im3 = two_tone_balance(amplitude)
+    extrapolated = amplitude * math.sqrt(fundamental / im3)
+    assert dbm_of_emf(extrapolated) == pytest.approx(dbm_of_emf(math.sqrt(4 / 3 * abs(b1 / b3))), abs=0.05)
+
+
+def test_compression_of_the_memoryless_stage():
+    b1, b3 = closed_form_b1_b3()
+    amplitude_sq = (1 - 10 ** (-1 / 20)) * 4 / 3 * abs(b1 / b3)
+    p1db, stage, follower = memoryless().p1db_dbm()
+    assert stage == pytest.approx(dbm_of_emf(math.sqrt(amplitude_sq)), abs=0.02)
+    # 1 dB compression lies 9.64 dB under the IIP3 of the same cubic
+    assert memoryless().iip3_parts_dbm()[0] - stage == pytest.approx(9.64, abs=0.02)
+    assert p1db == min(stage, follower)
+
+
+def test_compression_of_the_follower_sink_by_hand():
+    # The sink pulls the 50 ohm load down by 5 mA at most, so the output peak
+    # is 250 mV; with the EMF's transfer T, P1dB = (0.25/|T|)^2/(8*50).
+    amplifier = model.Amplifier(ideal(gm3=0.0, gm2=0.0, sink_current=5e-3), LOSSLESS)
+    expected = dbm_of_emf(0.25 / abs(amplifier.transfer(F)))
+    p1db, stage, follower = amplifier.p1db_dbm()
+    assert follower == pytest.approx(expected, abs=1e-9)
+    assert stage == math.inf and p1db == follower
+    halved = model.Amplifier(ideal(gm3=0.0, gm2=0.0, sink_current=2.5e-3), LOSSLESS)
+    assert follower - halved.p1db_dbm()[2] == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_expanding_third_order_gives_no_stage_compression():
+    amplifier = model.Amplifier(ideal(gm2=0.0, gm3=-0.05), LOSSLESS)
+    stage = amplifier.p1db_dbm()[1]
+    compressive = model.Amplifier(ideal(gm2=0.0, gm3=0.05), LOSSLESS).p1db_dbm()[1]
+    assert math.isfinite(stage) != math.isfinite(compressive)
+
+
+def test_coil_noise_at_finite_q_and_85c():
+    # Only the coils and the damping resistor are noisy. L_g's series
+    # resistance adds R_lg*T/(R_s*T0) to the noise factor, since it sits in
+    # series with the source's EMF. The tank's conductance G adds
+    # T*G/(T0*R_s*|gm*H|^2), where H is the gate voltage per volt of EMF.
+    # L_s is too small to matter.
+    design = model.Design(lg=6e-9, ls=1e-15, l_route=0.0, ld=2e-9, coil_q=10.0, f_q=F)
+    temp_c = 85.0
+    temp_k = temp_c + 273.15
+    parameters = ideal(temp_c=temp_c, g_bias_resistor=1e-12, drain_noise=1e-30, follower_noise=1e-30)
+    amplifier = model.Amplifier(parameters, design)
+
+    r_lg = W * 6e-9 / 10
+    r_ld = W * 2e-9 / 10
+    z_gate = 1 / (1j * W * (CGS + CF))
+    h = z_gate / (50 + r_lg + 1j * W * 6e-9 + z_gate)
+    tank = (1 / (1j * W * 2e-9 + r_ld)).real + 1 / 400.0
+    expected = 1 + r_lg * temp_k / (50 * model.T0) + temp_k * tank / (model.T0 * 50 * abs(GM * h) ** 2)
+    assert amplifier.noise_factor(F) == pytest.approx(expected, rel=1e-3)
+
+    cool = model.Amplifier(replace(parameters, temp_c=27.0), design)
+    assert (amplifier.noise_factor(F) - 1) / (cool.noise_factor(F) - 1) == pytest.approx(temp_k / 300.15, rel=1e-6)
+
+
+def test_source_coil_noise_of_the_memoryless_stage():
+    # L_s's 20 ohm sits in the loop with the EMF, so it adds R*T/(R_s*T0); the
+    # tank's conductance adds T*G/(T0*R_s*b1^2) with b1 = gm/(1 + gm*R).
+    temp_k = 85.0 + 273.15
+    base = memoryless()
+    parameters = replace(base.p, temp_c=85.0, g_bias_resistor=1e-12, drain_noise=1e-30, follower_noise=1e-30)
+    amplifier = model.Amplifier(parameters, base.d)
+    r_lg = base.d.coil_resistance(base.d.lg)
+    r_ld = base.d.coil_resistance(base.d.ld)
+    tank = (1 / (1j * W * base.d.ld + r_ld)).real + 1 / 400.0
+    b1, _ = closed_form_b1_b3()
+    expected = 1 + (R_DEGENERATION + r_lg) * temp_k / (50 * model.T0) + temp_k * tank / (model.T0 * 50 * b1 ** 2)
+    assert amplifier.noise_factor(F) == pytest.approx(expected, rel=1e-3)
+
+
+def test_drain_return_to_the_gate_by_hand():
+    # With the source shorted, the gate sees y_gg - y_gd*y_dg/y_drain: 5 fF
+    # from the drain back to the gate, times the stage's inverting gain.
+    design = model.Design(lg=6e-9, ls=1e-18, l_route=0.0, coil_q=1e12)
+    amplifier = model.Amplifier(ideal(c_gate_drain=5e-15), design)
+    y_drain, _ = amplifier.drain_admittance(W)
+    y_gd = -1j * W * 5e-15
+    expected = 1 / (1j * W * (CGS + CF + 1e-18) - y_gd * GM / y_drain)
+    assert amplifier.gate_impedance(F) == pytest.approx(expected, rel=1e-6)
+    assert abs(amplifier.gate_impedance(F) - model.Amplifier(ideal(), design).gate_impedance(F)) > 5
