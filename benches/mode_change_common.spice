@@ -9,15 +9,16 @@
 * counts the short edge that the clock gate passes as pd falls while clk is
 * high. Without that edge the release comes one cycle later, at 444 ns, and
 * 490 ns still follows it. It also lies midway between two rising clock edges,
-* so the synchroniser takes hg without a race. The new mode's byp release comes
-* 454 ns after the edge, and the run ends about 200 ns after that, as the
-* wake-up benches do.
+* so the synchroniser takes hg without a race. The edge sets byp at once, the
+* new mode's release comes at the 17th gated edge after it (1005 ns), and the
+* run ends about 250 ns after that, so that the final 150 ns follow the
+* release step.
 .param hg_edge=490n
 Vhg hg_in 0 dc {mode_level} pwl(0 {hg_from} {hg_edge} {hg_from} {hg_edge+0.1n} {mode_level})
 
 .control
 save v(rfout) v(hg) v(xdut.byp) v(xdut.vbias) v(xdut.vbn) v(xdut.vcas)
-tran 10p 1150n 0 10p
+tran 10p 1250n 0 10p
 wrdata mode.dat v(rfout) v(hg)
 wrdata bias.dat v(xdut.byp) v(xdut.vbias) v(xdut.vbn) v(xdut.vcas)
 

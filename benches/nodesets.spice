@@ -14,6 +14,15 @@
 .nodeset v(xdut.xctrl.xbyp_q.a_1602_47)=1.6
 .nodeset v(xdut.xctrl.xbyp_q.a_1182_261)=1.6
 
+* mode detector disarmed
+* With armed low, mode_held's state cannot clear the count or set byp_q, and
+* an AC run has no clock edge that would arm it.
+.nodeset v(xdut.xctrl.armed)=0
+.nodeset v(xdut.xctrl.xarmed.a_1108_47#)=0
+.nodeset v(xdut.xctrl.xarmed.a_1283_21#)=1.6
+.nodeset v(xdut.xctrl.xarmed.a_1108_47)=0
+.nodeset v(xdut.xctrl.xarmed.a_1283_21)=1.6
+
 * bank switch drains and bias nodes near their awake values
 * A closed bank switch holds its drain at exactly 0 V with nothing else on it
 * in DC, and Newton then fails at ff, -40 C. The gmin stepping that follows

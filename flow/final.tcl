@@ -19,7 +19,8 @@ if { $clock_pins != {clock_gate/A} || [llength [$clock_net getBTerms]] != 1 } {
 # Kept cells
 foreach {name master} {
     pd_inverter sky130_fd_sc_hd__clkinv_4
-    bypass_or sky130_fd_sc_hd__or2_2
+    bypass_or sky130_fd_sc_hd__or3_2
+    clear_gate sky130_fd_sc_hd__nor2_2
     en_driver sky130_fd_sc_hd__buf_4
     en_b_driver sky130_fd_sc_hd__buf_8
     clock_gate sky130_fd_sc_hd__and2_1
@@ -58,3 +59,9 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 puts "slack setup [worst_slack -max]"
 puts "slack hold [worst_slack -min]"
+
+# Design rule violations
+# The counts take the limits of the Liberty and of the SDC together.
+puts "violations slew [sta::max_slew_violation_count]"
+puts "violations capacitance [sta::max_capacitance_violation_count]"
+puts "violations fanout [sta::max_fanout_violation_count]"

@@ -59,6 +59,9 @@ fi
 # nothing, fails the run.
 setup=()
 hold=()
+slew=()
+capacitance=()
+fanout=()
 for corner in slow fast; do
     key=${corner^^}_LIB_FILES
     lib=$("${orfs[@]}" "print-$key" | sed -n "s/^$key: //p")
@@ -74,6 +77,9 @@ for corner in slow fast; do
     fi
     setup+=("$(awk '$1 == "slack" && $2 == "setup" {print $3}' "timing_$corner.log")")
     hold+=("$(awk '$1 == "slack" && $2 == "hold" {print $3}' "timing_$corner.log")")
+    slew+=("$(awk '$1 == "violations" && $2 == "slew" {print $3}' "timing_$corner.log")")
+    capacitance+=("$(awk '$1 == "violations" && $2 == "capacitance" {print $3}' "timing_$corner.log")")
+    fanout+=("$(awk '$1 == "violations" && $2 == "fanout" {print $3}' "timing_$corner.log")")
 done
 
 # Figures
@@ -87,6 +93,18 @@ worst() {
 setup_slack=$(worst "${setup[@]}") || { echo "unparsed setup slack: ${setup[*]}" >&2; exit 1; }
 hold_slack=$(worst "${hold[@]}") || { echo "unparsed hold slack: ${hold[*]}" >&2; exit 1; }
 
+# Design rule violations, the larger count of the two corners
+# A count that is missing or not a whole number fails.
+most() {
+    printf '%s\n' "$@" | awk '
+        !/^[0-9]+$/ { bad = 1 }
+        NR == 1 || $1 > high { high = $1 }
+        END { if (bad || NR != 2) exit 1; print high }'
+}
+slew_violations=$(most "${slew[@]}") || { echo "unparsed slew violations: ${slew[*]}" >&2; exit 1; }
+capacitance_violations=$(most "${capacitance[@]}") || { echo "unparsed capacitance violations: ${capacitance[*]}" >&2; exit 1; }
+fanout_violations=$(most "${fanout[@]}") || { echo "unparsed fanout violations: ${fanout[*]}" >&2; exit 1; }
+
 # Area
 die_area=$(sed -n 's/^\s*"finish__design__die__area": \([0-9.]*\),\?$/\1/p' "$logs/6_report.json" | tail -n 1)
 [ -n "$die_area" ] || { echo "no die area in 6_report.json" >&2; exit 1; }
@@ -94,4 +112,7 @@ die_area=$(sed -n 's/^\s*"finish__design__die__area": \([0-9.]*\),\?$/\1/p' "$lo
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = $hold_slack"
 echo "route_violations = $violations"
+echo "slew_violations = $slew_violations"
+echo "capacitance_violations = $capacitance_violations"
+echo "fanout_violations = $fanout_violations"
 echo "die_area_um2 = $die_area"

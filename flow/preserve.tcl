@@ -8,7 +8,7 @@ add_global_connection -net VSS -pin_pattern {^(VGND|VNB)$} -ground
 global_connect
 
 # Kept cells and clk
-set_dont_touch [get_cells {pd_inverter bypass_or en_driver en_b_driver clock_gate}]
+set_dont_touch [get_cells {pd_inverter bypass_or clear_gate en_driver en_b_driver clock_gate}]
 set_dont_touch [get_nets clk]
 
 # Outputs and their drivers

@@ -1,8 +1,9 @@
 // Wake-up and mode sequencer of the LNA. While pd is high we stop the clock at
 // a single AND gate and hold every register, so en is low and byp is high.
-// After pd falls, en rises at once, the release passes a two-flop synchroniser
-// and byp_q drops twelve gated-clock cycles later. A pd pulse or an hg edge sets
-// byp_q again and restarts the count.
+// After pd falls, en rises at once and byp_q drops fourteen gated-clock edges
+// later, two for the restart synchroniser and twelve counted. Any mismatch
+// between hg and the mode that the sequencer has acknowledged sets byp and
+// clears the count at once, with no clock, until the synchronised hg catches up.
 
 module lna_ctrl (
     input  logic clk,
@@ -19,18 +20,22 @@ module lna_ctrl (
     logic gclk;
 
     logic [1:0] release_sync;
-    logic [2:0] hg_sync;
+    logic armed;
+    logic [1:0] hg_sync;
+    logic mode_held;
+    logic mode_moved;
+    logic clear_n;
+
+    logic [1:0] restart_sync;
     logic [3:0] count;
     logic byp_q;
 
-    logic restart;
-
     // Power-down fan-out
-    // The pd inverter and the byp OR are placed by name at 4x and 2x, so that
-    // a short pd pulse that moves en_b also sets byp_q and drives byp high.
-    // With the 1x cells that synthesis picks, a 0.2 ns pulse lifted en_b to
-    // 1.7 V at tt without setting byp_q, and the clamped bias would then
-    // recover through the slow filter.
+    // The pd inverter, the clear gate and the byp OR are placed by name at 4x,
+    // 2x and 2x, so that a short pd pulse that moves en_b also sets byp_q and
+    // drives byp high. With the 1x cells that synthesis picks, a 0.2 ns pulse
+    // lifted en_b to 1.7 V at tt without setting byp_q, and the clamped bias
+    // would then recover through the slow filter.
     (* keep *)
     sky130_fd_sc_hd__clkinv_4 pd_inverter (
         .A(pd),
@@ -38,9 +43,10 @@ module lna_ctrl (
     );
 
     (* keep *)
-    sky130_fd_sc_hd__or2_2 bypass_or (
+    sky130_fd_sc_hd__or3_2 bypass_or (
         .A(pd),
-        .B(byp_q),
+        .B(mode_moved),
+        .C(byp_q),
         .X(byp)
     );
 
@@ -77,37 +83,63 @@ module lna_ctrl (
         .X(gclk)
     );
 
-    // Release and mode synchronisers
+    // Wake and mode synchronisers
     // release_sync[0] samples pd_n, which is high whenever the flop is out of
-    // reset, so no tie cell is needed. The edge flop hg_sync[2] loads the
-    // first stage until the release is through, so a high hg at wake-up is
-    // not taken for an edge.
+    // reset, so no tie cell is needed. Until armed is set, mode_held takes the
+    // first stage, so the hg level at wake-up is acknowledged and is no edge.
+    // armed rises one edge after mode_held has loaded that level and while it
+    // keeps it, so the two never switch together and mode_moved cannot glitch
+    // at wake-up.
     always_ff @(posedge gclk or negedge pd_n) begin
         if (!pd_n) begin
             release_sync <= '0;
+            armed <= 1'b0;
             hg_sync <= '0;
+            mode_held <= 1'b0;
         end else begin
             release_sync <= {release_sync[0], pd_n};
-            hg_sync[0] <= hg;
-            hg_sync[1] <= hg_sync[0];
-            hg_sync[2] <= release_sync[1] ? hg_sync[1] : hg_sync[0];
+            armed <= release_sync[1];
+            hg_sync <= {hg_sync[0], hg};
+            mode_held <= release_sync[1] ? hg_sync[1] : hg_sync[0];
         end
     end
 
-    assign restart = !release_sync[1] || (hg_sync[1] != hg_sync[2]);
+    // Mode change
+    // mode_moved rises with the hg edge itself and falls once mode_held has
+    // taken the synchronised hg at the third gated edge. It sets byp_q, holds
+    // the count cleared and drives byp directly, so byp rises before byp_q
+    // does. When it falls after that edge, byp_q is already set and
+    // restart_sync holds it for two more edges, so byp cannot dip at the
+    // hand-over. An hg pulse that hg_sync misses releases it between edges,
+    // and restart_sync then takes the metastability, as at a pd fall.
+    assign mode_moved = armed && (hg != mode_held);
+
+    (* keep *)
+    sky130_fd_sc_hd__nor2_2 clear_gate (
+        .A(pd),
+        .B(mode_moved),
+        .Y(clear_n)
+    );
 
     // Bypass count
-    always_ff @(posedge gclk or negedge pd_n) begin
-        if (!pd_n) begin
+    // restart_sync[0] samples clear_n, high whenever the flop is out of reset.
+    // While restart_sync[1] is low, count and byp_q load their reset values,
+    // so a reset released near a gated edge leaves neither metastable.
+    always_ff @(posedge gclk or negedge clear_n) begin
+        if (!clear_n) begin
+            restart_sync <= '0;
             count <= '0;
             byp_q <= 1'b1;
-        end else if (restart) begin
-            count <= '0;
-            byp_q <= 1'b1;
-        end else if (byp_q) begin
-            count <= count + 4'd1;
-            if (count == 4'd11)
-                byp_q <= 1'b0;
+        end else begin
+            restart_sync <= {restart_sync[0], clear_n};
+            if (!restart_sync[1]) begin
+                count <= '0;
+                byp_q <= 1'b1;
+            end else if (byp_q) begin
+                count <= count + 4'd1;
+                if (count == 4'd11)
+                    byp_q <= 1'b0;
+            end
         end
     end
 

@@ -451,3 +451,34 @@ def iip3_dbm(p_in_dbm, fundamental, intermod):
     intermod = _number("intermod", intermod)
     p_in_dbm = _number("p_in_dbm", p_in_dbm, positive=False)
     return p_in_dbm + 10 * math.log10(fundamental / intermod)
+
+
+def excursion(t, v, f0, t_edge, before, after, periods=1):
+    """Largest deviation of the baseband of v(t) from its level just before t_edge, with its sign.
+
+    The baseband is the sliding mean of v over exactly `periods` periods of f0,
+    as in baseband_peak. Its level is the mean over [t_edge - before, t_edge),
+    and the deviation is searched over [t_edge, t_edge + after].
+    """
+    t, v = _pair("t", t, "v", v, complex_ok=False)
+    f0 = _number("f0", f0)
+    t_edge = _number("t_edge", t_edge, positive=False)
+    before = _number("before", before)
+    after = _number("after", after)
+    if int(periods) != periods or periods < 1:
+        raise ValueError(f"periods must be a positive whole number, got {periods!r}")
+
+    grid, samples, step, width = _periodic_grid(t, v, 1 / f0, periods)
+    total = np.concatenate([[0], np.cumsum(samples)])
+    mean = (total[width:] - total[:-width]) / width
+    times = grid[:mean.size] + (width - 1) * step / 2
+
+    if t_edge - before < times[0] or t_edge + after > times[-1]:
+        raise ValueError(f"{t_edge - before:g} to {t_edge + after:g} s leaves the record's whole windows "
+                         f"({times[0]:g} to {times[-1]:g})")
+    ahead = (times >= t_edge - before) & (times < t_edge)
+    behind = (times >= t_edge) & (times <= t_edge + after)
+    if np.count_nonzero(ahead) < 2 or np.count_nonzero(behind) < 2:
+        raise ValueError("fewer than two baseband points before or after the edge")
+    deviation = mean[behind] - np.mean(mean[ahead])
+    return float(deviation[np.argmax(np.abs(deviation))])

@@ -469,3 +469,58 @@ def test_awake_gain_refuses_a_set_register_or_missing_run(tmp_path):
     (tmp_path / "op.dat").unlink()
     with pytest.raises(ValueError):
         measure.awake_gain(str(tmp_path), 1.8)
+
+
+# gate kick at an edge
+
+def kicked_tone(size, sign=1.0):
+    """0.7 V with a tone, a kick of size at 100 ns that decays in 5 ns, and a slow
+    settling of 0.1 V of the other sign after it."""
+    t, v = tone(lambda t: np.full(t.size, 0.05), stop=200e-9)
+    after = np.clip(t - 100e-9, 0, None)
+    kick = np.where(t >= 100e-9, sign * size * np.exp(-after / 5e-9), 0)
+    drift = np.where(t >= 100e-9, -sign * 0.1 * (1 - np.exp(-after / 40e-9)), 0)
+    return t, 0.7 + v + kick + drift
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_excursion_of_a_kick_both_ways(sign):
+    t, v = kicked_tone(0.036, sign)
+    # the first whole period after the edge reads the decay half a period in,
+    # less the slow move's start there
+    half = 0.5 / F0
+    kick = measure.excursion(t, v, F0, 100e-9, 10e-9, 3e-9)
+    assert kick == pytest.approx(sign * (0.036 * math.exp(-half / 5e-9) - 0.1 * half / 40e-9), rel=0.01)
+
+    # later the slow move of the other sign is the larger
+    late = measure.excursion(t, v, F0, 100e-9, 10e-9, 95e-9)
+    assert late == pytest.approx(-sign * 0.1 * (1 - math.exp(-95 / 40)), rel=0.02)
+
+
+def test_excursion_reads_the_level_before_the_edge_only():
+    t, v = kicked_tone(0.036)
+    shifted = v + np.where(t < 50e-9, 0.5, 0)
+    assert measure.excursion(t, shifted, F0, 100e-9, 10e-9, 3e-9) == pytest.approx(
+        measure.excursion(t, v, F0, 100e-9, 10e-9, 3e-9), rel=1e-9)
+
+
+def test_excursion_rejects():
+    t, v = kicked_tone(0.036)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v[:-1], F0, 100e-9, 10e-9, 3e-9)
+    with pytest.raises(ValueError):
+        measure.excursion(t, np.where(t > 60e-9, np.nan, v), F0, 100e-9, 10e-9, 3e-9)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, F0, 195e-9, 10e-9, 20e-9)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, F0, 5e-9, 10e-9, 20e-9)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, F0, 100e-9, 0, 20e-9)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, F0, 100e-9, 10e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.excursion(t[::50], v[::50], F0, 100e-9, 10e-9, 3e-9)
+    with pytest.raises(ValueError):
+        measure.excursion([], [], F0, 100e-9, 10e-9, 3e-9)
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, None, 100e-9, 10e-9, 3e-9)

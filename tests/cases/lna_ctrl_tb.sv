@@ -33,51 +33,51 @@ module lna_ctrl_tb;
 
     // Reference model
     // pd high: en low, en_b high, byp high. pd low: en high and en_b low at
-    // once. byp falls at the 14th gated edge after the pd fall: two edges of
-    // the release synchroniser and twelve counted cycles.
-    // An hg edge while pd is low and after the first gated edge since the pd
-    // fall sets byp at the 3rd gated edge after it (two synchroniser edges and
-    // the edge detector) and holds it until the 15th, twelve cycles later,
-    // inside the wake-up count as well. So an hg edge in the last two cycles
-    // of a count lets byp fall and sets it again one or two cycles later.
-    // An hg edge before the first gated edge after the pd fall is the level
-    // that the sequencer wakes with and restarts nothing; the wake-up count
-    // already holds byp for 14 edges after it. Two hg edges with no gated edge
-    // between them are not seen. A pd rise forgets every hg edge before it.
-    // mode follows hg and mode_b is its inverse.
+    // once. From the third gated edge after the pd fall, the sequencer's mode
+    // is hg as it was at the gated edge two before, and an hg level that
+    // differs from it is a mode change. pd or a mode change sets byp at once,
+    // and byp falls at the 14th gated edge after both have gone. So an hg edge
+    // while awake holds byp until the 17th gated edge after it, with no gap,
+    // and an hg pulse that no gated edge sees holds it until the 14th after
+    // its end. mode follows hg and mode_b is its inverse.
     int unsigned m_edges = 0;       // gated-clock rising edges so far
     int unsigned m_wake = 0;        // m_edges at the last pd fall
-    bit [31:0] m_hg_moved = '0;     // bit n % 32: hg moved an odd number of times after gated edge n
+    int unsigned m_clear = 0;       // m_edges when pd or the last mode change went
+    logic m_sample[0:31];           // hg at gated edge n, at n % 32
     logic m_pd = 1'b1;
-    logic m_hg = 1'b0;
     logic m_gclk = 1'b0;
+    logic m_clearing = 1'b1;
     logic x_en = 1'b0, x_en_b = 1'b1, x_byp = 1'b1, x_mode = 1'b0, x_mode_b = 1'b1;
 
+    // pd or a mode change, and the edge count at which the last one went
+    function automatic logic clearing_now();
+        logic moved;
+        moved = !pd && m_edges >= m_wake + 3 && hg !== m_sample[(m_edges - 2) % 32];
+        if (m_clearing && !(pd || moved)) m_clear = m_edges;
+        m_clearing = pd || moved;
+        return m_clearing;
+    endfunction
+
+    // A pd fall with clk high is followed at once by a gated edge, which
+    // counts after the pd fall.
     always @(clk or pd or hg) begin : model
         logic gclk_now;
-        logic hg_hold;
-        int unsigned k;
+        logic clearing;
         if (pd !== m_pd) begin
-            if (pd) m_hg_moved = '0;
-            else m_wake = m_edges;
+            if (!pd) m_wake = m_edges;
             m_pd = pd;
         end
-        if (hg !== m_hg) begin
-            if (!pd && m_edges > m_wake) m_hg_moved[m_edges % 32] = ~m_hg_moved[m_edges % 32];
-            m_hg = hg;
-        end
+        clearing = clearing_now();
         gclk_now = clk && !pd;
         if (gclk_now && !m_gclk) begin
             m_edges = m_edges + 1;
-            m_hg_moved[m_edges % 32] = 1'b0;
+            m_sample[m_edges % 32] = hg;
         end
         m_gclk = gclk_now;
-        hg_hold = 1'b0;
-        for (k = 3; k <= 14; k = k + 1)
-            if (m_edges >= k && m_hg_moved[(m_edges - k) % 32]) hg_hold = 1'b1;
+        clearing = clearing_now();
         x_en = !pd;
         x_en_b = pd;
-        x_byp = pd || (m_edges < m_wake + 14) || hg_hold;
+        x_byp = clearing || m_edges < m_clear + 14;
         x_mode = hg;
         x_mode_b = !hg;
     end
@@ -99,6 +99,13 @@ module lna_ctrl_tb;
             $display("FAIL %0t ps, %s: en en_b byp mode mode_b = %b, model %b", $time, scenario, got, want);
         end
     end
+
+    // A dip of byp that the comparisons miss
+    always @(negedge byp)
+        if (x_byp) begin
+            failures = failures + 1;
+            $display("FAIL %0t ps, %s: byp fell while the model holds it high", $time, scenario);
+        end
 
     // Gated edges as the bench counts them, for the scenario checks
     wire tb_gclk = clk & ~pd;
@@ -185,13 +192,13 @@ module lna_ctrl_tb;
         expect_byp(1'b0, 14);
     endtask
 
-    // an hg edge while awake at the next phase: byp set at the 3rd gated edge, released at the 15th
+    // an hg edge while awake at the next phase: byp set at once, released at the 17th gated edge
     task automatic hg_edge_awake();
         at_next_phase();
         hg = ~hg;
         mark();
-        expect_byp(1'b1, 3);
-        expect_byp(1'b0, 15);
+        expect_byp(1'b1, 0);
+        expect_byp(1'b0, 17);
     endtask
 
     // an hg edge after the k-th gated edge of a wake-up; the pd fall is with clk low
@@ -213,15 +220,49 @@ module lna_ctrl_tb;
         end
         hg = ~hg;
         mark();
-        if (k == 0) begin
+        if (k == 0)
             expect_byp(1'b0, 14);
-        end else if (k <= 11) begin
-            expect_byp(1'b0, 15);
+        else
+            expect_byp(1'b0, 17);
+    endtask
+
+    // a second hg edge after the k-th gated edge that follows a first one
+    // k = 0 makes a pulse that no gated edge sees, which restarts the count
+    // from its end
+    task automatic hg_edge_in_restart(input int k);
+        int wait_ps;
+        at_next_phase();
+        hg = ~hg;
+        mark();
+        expect_byp(1'b1, 0);
+        if (k == 0) begin
+            #(2300);
         end else begin
-            expect_byp(1'b0, 14 - k);
-            expect_byp(1'b1, 3);
-            expect_byp(1'b0, 15);
+            repeat (k) @(posedge tb_gclk);
+            wait_ps = phase[next_phase];
+            next_phase = (next_phase + 1) % 8;
+            #(wait_ps);
         end
+        hg = ~hg;
+        mark();
+        expect_byp(1'b1, 0);
+        if (k == 0)
+            expect_byp(1'b0, 14);
+        else
+            expect_byp(1'b0, 17);
+    endtask
+
+    // an hg edge in the c-th cycle after a release, delay_ps after its rising clk edge
+    task automatic hg_edge_after_release(input int c, input int delay_ps);
+        int since;
+        hg_edge_awake();
+        cycles(c);
+        since = ($time - HALF) % PERIOD;
+        #(delay_ps - since);
+        hg = ~hg;
+        mark();
+        expect_byp(1'b1, 0);
+        expect_byp(1'b0, 17);
     endtask
 
     // pd pulse widths in ps: several cycles, one cycle, then down to 10 ps
@@ -261,31 +302,57 @@ module lna_ctrl_tb;
         hg = 1'b1;
         wake();
 
-        begin_scenario("hg edges inside the wake-up count");
+        begin_scenario("hg edges inside the wake-up count, both ways, at every count");
+        for (i = 0; i <= 13; i = i + 1) begin
+            hg_edge_in_count(i);
+            cycles(2);
+        end
+        hg_edge_awake();
         for (i = 0; i <= 13; i = i + 1) begin
             hg_edge_in_count(i);
             cycles(2);
         end
 
+        begin_scenario("hg edges inside the count of an hg edge, both ways, at every count");
+        for (i = 0; i <= 17; i = i + 1) begin
+            hg_edge_in_restart(i);
+            cycles(2);
+        end
+        hg_edge_awake();
+        for (i = 0; i <= 17; i = i + 1) begin
+            hg_edge_in_restart(i);
+            cycles(2);
+        end
+
+        begin_scenario("hg edges in the four cycles after a release, both ways, at eight phases");
+        for (i = 0; i < 32; i = i + 1)
+            hg_edge_after_release(i / 8, phase[i % 8]);
+        hg_edge_awake();
+        for (i = 0; i < 32; i = i + 1)
+            hg_edge_after_release(i / 8, phase[i % 8]);
+
         begin_scenario("two hg edges two cycles apart while awake");
         at_next_phase();
         hg = ~hg;
         mark();
+        expect_byp(1'b1, 0);
         cycles(2);
         #(6400);
         hg = ~hg;
-        expect_byp(1'b1, 3);
-        expect_byp(1'b0, 17);
+        expect_byp(1'b0, 19);
         cycles(3);
 
         begin_scenario("hg pulse shorter than a cycle between two gated edges");
         @(posedge clk);
         #(9000);
         hg = ~hg;
-        #(200);
+        mark();
+        expect_byp(1'b1, 0);
+        #(150);
         hg = ~hg;
-        cycles(20);
-        check(byp === 1'b0, "byp stays low after an hg pulse that no edge saw");
+        mark();
+        expect_byp(1'b0, 14);
+        cycles(3);
 
         begin_scenario("pd pulses from several cycles down to 10 ps while awake");
         for (i = 0; i < 7; i = i + 1) begin
@@ -326,11 +393,26 @@ module lna_ctrl_tb;
         #(503100);
         hg = ~hg;
         mark();
+        expect_byp(1'b1, 0);
         #(1497700);
-        check(byp === 1'b0, "byp not set before the clock returns");
+        check(byp === 1'b1 && mode === hg && mode_b === !hg, "byp held and mode moved with the clock stopped");
         clk_run = 1'b1;
-        expect_byp(1'b1, 3);
-        expect_byp(1'b0, 15);
+        expect_byp(1'b0, 17);
+
+        begin_scenario("clock stopped low while awake, hg pulse of 500 ps while stopped");
+        cycles(3);
+        stop_clock(1'b0);
+        #(300000);
+        hg = ~hg;
+        mark();
+        expect_byp(1'b1, 0);
+        #(500);
+        hg = ~hg;
+        mark();
+        #(1201900);
+        check(byp === 1'b1, "byp held with no clock after the hg pulse");
+        clk_run = 1'b1;
+        expect_byp(1'b0, 14);
 
         begin_scenario("clock stopped low, pd pulse of 300 ps while stopped");
         cycles(3);
@@ -408,7 +490,7 @@ module lna_ctrl_tb;
         stop_clock(1'b1);
         #(1003700);
         clk_run = 1'b1;
-        expect_byp(1'b0, 15);
+        expect_byp(1'b0, 17);
 
         begin_scenario("power-down at the end");
         cycles(3);
