@@ -23,12 +23,12 @@ build/ctrl/lna_ctrl.spice: build/ctrl/lna_ctrl.json rtl/to_spice.py
 	$(PYTHON) rtl/to_spice.py $< $(CELL_SPICE) $@ --top lna_ctrl --ports $(CTRL_PORTS) \
 		--origin "make ctrl from rtl/lna_ctrl.sv"
 
-# Drawn core: lna_stage, cf_bank and bias_mirror, with Magic's device generators
+# Drawn blocks: lna_stage, cf_bank, bias_mirror and lna_buffer, with Magic's device generators
 layout: venv
 	$(VENV_PYTHON) layout/draw.py --out build/layout
 
 # pictures of the drawn blocks for the docs, committed
-DRAWN := lna_stage cf_bank bias_mirror
+DRAWN := lna_stage cf_bank bias_mirror lna_buffer
 
 plots: layout
 	for block in $(DRAWN); do \

@@ -17,3 +17,13 @@ XMdiode diode diode vsup vsup sky130_fd_pr__pfet_01v8 w=10 l=1
 XMout out diode vsup vsup sky130_fd_pr__pfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends bench_iref
+
+* package
+* Bond wires on the IP's vdd and vss pins, none unless a run sets them. Bench
+* supplies, drivers and both 50 ohm ports return to the bench ground outside
+* the package.
+.param l_pkg_vdd=0 l_pkg_vss=0
+.subckt bench_package vdd vdd_ip vss_ip
+Lvdd vdd vdd_ip {l_pkg_vdd}
+Lvss vss_ip 0 {l_pkg_vss}
+.ends bench_package

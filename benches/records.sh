@@ -13,6 +13,7 @@ commands=(
     "tt|signoff sim -j 2 benches/records.toml sp_hg sp_lp wake_hg --corner tt --samples 0 --out $runs/tt"
     "pins|signoff sim -j 2 benches/records.toml pins --corner tt --samples 0 --out $runs/pins"
     "pd_pulse|signoff sim -j 2 benches/records.toml pd_pulse --corner tt,ss_cold,ff_hot --at width=0.05n,0.1n,0.15n,0.2n,0.3n,0.5n --samples 0 --out $runs/pd_pulse"
+    "package|signoff sim -j 2 benches/records.toml wake_hg wake_lp supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at l_pkg_vdd=1n --at l_pkg_vss=0.5n --samples 0 --out $runs/package"
     "mode_change|signoff sim -j 2 benches/mode_change.toml mode_lp_hg mode_hg_lp --samples 0 --out $runs/mode_change"
 )
 # "records.sh report" only writes the tables again from the runs in build/records
@@ -38,7 +39,7 @@ build/venv/bin/python benches/records.py --runs "$runs" --plots doc/plots --tabl
     echo "# Long records"
     echo
     echo "Made by \`make records\` on $(date -u +%Y-%m-%d -r "$runs/commit") from commit $(cat "$runs/commit"),"
-    echo "with lna_stage, cf_bank and bias_mirror extracted from their layouts and the buffer, the"
+    echo "with lna_stage, cf_bank, bias_mirror and lna_buffer extracted from their layouts and the"
     echo "sequencer and the bench drivers from SPICE. Each command's exit status is given; signoff"
     echo "exits 1 when a row of its configuration is missed."
     echo
@@ -70,12 +71,12 @@ build/venv/bin/python benches/records.py --runs "$runs" --plots doc/plots --tabl
     echo
     cat "$runs/two_tone.md"
     echo
-    for name in pins pd_pulse mode_change; do
+    for name in pins pd_pulse package mode_change; do
         echo "## $name"
         echo
         cat "$runs/$name/spec/table.md" 2>/dev/null || echo "No table: see the exit status above."
         echo
-        grep -E "^$name|^(mode_lp_hg|mode_hg_lp|pins|pd_pulse) " "$runs/$name.log" | sed 's/^/    /'
+        grep -E "^$name|^(mode_lp_hg|mode_hg_lp|pins|pd_pulse|wake_hg|wake_lp|supply) " "$runs/$name.log" | sed 's/^/    /'
         echo
     done
 } > results/records.md

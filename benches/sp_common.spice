@@ -24,7 +24,8 @@ Rs1 s1 rfin 50 noisy=0
 Vs2 s2 0 dc 0 ac 0
 Rs2 s2 rfout 50 noisy=0
 
-Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
+Xpackage vdd vdd_ip vss_ip bench_package
+Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip siewake
 
 .include benches/nodesets.spice
 
@@ -53,4 +54,14 @@ alter vs2 acmag=0
 save onoise_spectrum inoise_spectrum
 noise v(rfout) vs1 lin 1 2.44G 2.44G
 wrdata noise.dat onoise_spectrum inoise_spectrum
+
+* the same point with the package shorted
+* Run whatever the package, so that the shift reads 0 dB without one.
+alterparam l_pkg_vdd=0
+alterparam l_pkg_vss=0
+reset
+op
+wrdata op_ideal.dat v(xdut.byp)
+ac lin 1 2.44G 2.44G
+wrdata ideal.dat v(rfin) v(rfout)
 .endc

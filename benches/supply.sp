@@ -28,7 +28,8 @@ Viref iref_src iref 0
 Rs rfin 0 50
 Rl rfout 0 50
 
-Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
+Xpackage vdd vdd_ip vss_ip bench_package
+Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip siewake
 
 * KLU prints the same figures as the default solver at every corner, faster
 .options klu

@@ -1,6 +1,6 @@
-* lna_buffer: source follower into 50 ohm, off in power-down
+* lna_buffer: source follower into 50 ohm, off in power-down, with the IP's supply decoupling
 
-.subckt lna_buffer in out vbn vcas en_b vddb vss
+.subckt lna_buffer in out vbn vcas en_b vdd vddb vss
 
 * supply header, 90 mV at 5 mA
 * Not at minimum length: at ff, 85 C a 0.15 um pfet leaks microamps with the
@@ -11,7 +11,7 @@ XMheader supply en_b vddb vddb sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=60
 * follower, 200 um
 * gm/ID near 10 at 5 mA. About -6 dB into 50 ohm and 180 fF of input at tt.
 XMfollower supply in source vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
-+ ad=29 as=30.45 pd=211.6 ps=222.18
++ ad=33 as=34.65 pd=213.2 ps=223.86
 
 * power-down clamp of the follower's source
 * With the sink and the header off, the source and the output capacitor would
@@ -19,16 +19,19 @@ XMfollower supply in source vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 XMclamp source en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output coupling, 4.5 pF
-* Bottom plate on the follower's side, where its substrate load matters least.
-XCout out source sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
+* output coupling, 4 x 1.1 pF
+* Bottom plates on the follower's side, where their substrate load matters least.
+XCout1 out source sky130_fd_pr__cap_mim_m3_1 w=23.65 l=23.65
+XCout2 out source sky130_fd_pr__cap_mim_m3_1 w=23.65 l=23.65
+XCout3 out source sky130_fd_pr__cap_mim_m3_1 w=23.65 l=23.65
+XCout4 out source sky130_fd_pr__cap_mim_m3_1 w=23.65 l=23.65
 
 * sink cascode, 60 x 5 um
 * On the mirror's vcas, so the sink's own Vds matches the reference unit's
 * and its current no longer follows the supply. About 0.35 V of headroom is
 * left under the follower's source at ss, -40 C.
 XMsink_cascode source cascode_gate sink vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
-+ ad=49.5 as=51.15 pd=319.8 ps=335.46
++ ad=49.5 as=51.15 pd=319.8 ps=330.46
 
 * the cascode's gate through 10 kohm and 1 pF
 * The cascode's drain is the output node, and its Cgd would otherwise put the
@@ -36,10 +39,54 @@ XMsink_cascode source cascode_gate sink vss sky130_fd_pr__nfet_01v8 w=300 l=0.15
 XRcascode vcas cascode_gate vss sky130_fd_pr__res_high_po_0p35 l=10.5
 XCcascode cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* sink, 100 mirror units in one device
-* 5 mA in high-gain mode, a third of that in low-power mode. The buffer is not
-* drawn: sa, sb and sd are those of an array with two dummies at each end,
-* as M1 is drawn.
-XMsink sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=500 l=0.15 nf=200
-+ ad=82.5 as=83.325 pd=566 ps=572.6 sa=1.27 sb=1.27 sd=0.33
+* sink, 200 mirror units in five rows of 40
+* 5 mA in high-gain mode, a third of that in low-power mode. Each row has two
+* dummies at each end, as M1's rows do, and sa, sb and sd are the drawn ones.
+XMsink1 sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
++ ad=16.5 as=17.325 pd=113.2 ps=118.86 sa=1.27 sb=1.27 sd=0.33
+XMsink2 sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
++ ad=16.5 as=17.325 pd=113.2 ps=118.86 sa=1.27 sb=1.27 sd=0.33
+XMsink3 sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
++ ad=16.5 as=17.325 pd=113.2 ps=118.86 sa=1.27 sb=1.27 sd=0.33
+XMsink4 sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
++ ad=16.5 as=17.325 pd=113.2 ps=118.86 sa=1.27 sb=1.27 sd=0.33
+XMsink5 sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
++ ad=16.5 as=17.325 pd=113.2 ps=118.86 sa=1.27 sb=1.27 sd=0.33
+
+* supply decoupling, vdd to vss, about 24 pF
+* The tank returns to vdd, so vdd must be an AC ground inside the IP. Twelve
+* rows of MOS gate under six MIM units, all behind a 3 ohm damping resistor:
+* without it the decoupling and 1.5 nH of package ring near 0.8 GHz, and the
+* source-side bounce gives the input a negative real part (mu below -1).
+XRdamp vdd decoupling sky130_fd_pr__res_generic_po w=26.5 l=1.65
+XMdec1 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec2 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec3 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec4 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec5 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec6 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec7 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec8 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec9 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec10 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec11 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec12 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XCdec1 decoupling vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCdec2 decoupling vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCdec3 decoupling vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCdec4 decoupling vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCdec5 decoupling vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCdec6 decoupling vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 .ends lna_buffer

@@ -18,7 +18,7 @@
 Xstage rfin lgin gate source drain vbias vcas byp vss lna_stage
 Xbank gate mode mode_b vss cf_bank
 Xmirror iref vbias vbn vcas en en_b byp mode_b vdd vss bias_mirror
-Xbuffer drain rfout vbn vcas en_b vddb vss lna_buffer
+Xbuffer drain rfout vbn vcas en_b vdd vddb vss lna_buffer
 Xctrl clk pd hg en en_b byp mode mode_b vdd vss lna_ctrl
 
 * gate coil Lg
@@ -37,7 +37,7 @@ Ld vdd ld_mid {ld}
 Rld ld_mid drain {two_pi*f_design*ld/coil_q}
 
 * tank capacitor, about 1.8 pF with the buffer's input
-* Bottom plate on vdd, which is AC ground.
+* Bottom plate on vdd, which lna_buffer's decoupling holds at AC ground.
 XCt drain vdd sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 
 * tank damping, about 400 ohm
@@ -56,6 +56,8 @@ Cw_source source vss {wire_stage*15f}
 Cw_drain drain vss {wire_stage*15f}
 Cw_vcas_bias vbias vss {wire_mirror*10f + wire_stage*5f}
 Cw_vbn vbn vss {wire_mirror*15f}
+Cw_buffer_out rfout vss {wire_buffer*20f}
+Cw_buffer_in drain vss {wire_buffer*10f}
 
 * wiring between blocks and to the coils, kept in every extracted run
 * The gate route joins Lg, lna_stage and cf_bank; no drawn block holds it.
@@ -63,13 +65,10 @@ Cr_gate gate vss 25f
 Cr_lgin lgin vss 15f
 Cr_source source vss 15f
 Cr_drain drain vss 30f
+* vdd's route from the pin to the tank and the decoupling
 Cr_tank vdd vss 35f
 Cr_vbn vbn vss 20f
 Cr_vcas vcas vss 20f
-
-* the buffer stays a schematic: its output to the pin, and its input
-Cw_buffer_out rfout vss 20f
-Cw_buffer_in drain vss 10f
 
 * source route, M1's source to Ls and the coil's return
 * No extraction gives inductance, so this estimate stays in every run.

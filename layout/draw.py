@@ -10,7 +10,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-BLOCKS = ["lna_stage", "cf_bank", "bias_mirror"]
+BLOCKS = ["lna_stage", "cf_bank", "bias_mirror", "lna_buffer"]
 
 
 def main():

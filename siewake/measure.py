@@ -190,6 +190,11 @@ def s21_db_at(freq, s21, f):
     return float(_db(np.interp(f, freq, np.abs(s21))))
 
 
+def s21_shift_db(freq, s21, freq_reference, s21_reference, f):
+    """|S21| at f in dB above that of a reference run (negative where it is lower)."""
+    return s21_db_at(freq, s21, f) - s21_db_at(freq_reference, s21_reference, f)
+
+
 def mu(s):
     """Edwards-Sinsky factor mu per point, above 1 where the two-port is unconditionally stable."""
     s = np.asarray(s)

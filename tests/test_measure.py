@@ -170,6 +170,30 @@ def test_s21_db_at():
         measure.s21_db_at(freq, s21[:2], 2.44e9)
 
 
+def test_s21_shift_db_sign_and_size():
+    band = np.array([2.40e9, 2.44e9, 2.48e9])
+    s21 = np.array([3.0, 4.0, 5.0]) * np.exp(1j * np.array([0.3, 1.1, 2.0]))
+    point = np.array([2.44e9])
+    reference = np.array([2.0j])
+    # twice the reference's magnitude reads +6 dB, and the swapped pair -6 dB
+    assert measure.s21_shift_db(band, s21, point, reference, 2.44e9) == pytest.approx(20 * math.log10(2))
+    assert measure.s21_shift_db(point, reference, band, s21, 2.44e9) == pytest.approx(-20 * math.log10(2))
+    assert measure.s21_shift_db(band, s21, band, s21, 2.44e9) == pytest.approx(0, abs=1e-12)
+
+
+def test_s21_shift_db_rejects():
+    band = np.array([2.40e9, 2.44e9, 2.48e9])
+    s21 = np.array([1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        measure.s21_shift_db(band, s21, np.array([]), np.array([]), 2.44e9)
+    with pytest.raises(ValueError):
+        measure.s21_shift_db(band, s21, np.array([2.40e9]), np.array([1.0]), 2.44e9)
+    with pytest.raises(ValueError):
+        measure.s21_shift_db(band, s21, np.array([2.44e9]), np.array([np.nan]), 2.44e9)
+    with pytest.raises(ValueError):
+        measure.s21_shift_db(band, s21, np.array([2.44e9]), np.array([0.0]), 2.44e9)
+
+
 def test_mu_known_value():
     s = np.array([[[0.5j, 0.1], [2.0, 0.3]]])
     assert measure.mu(s)[0] == pytest.approx(0.75 / (math.hypot(0.225, 0.1) + 0.2), rel=1e-12)
