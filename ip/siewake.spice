@@ -8,7 +8,7 @@
 
 * coils, Q = 10 at 2.44 GHz
 .param f_design=2.44e9
-.param lg=8.5n ls=1.3n ld=2n
+.param lg=7.5n ls=1.3n ld=2n
 .param l_source_route=0.2n
 .param coil_q=10 two_pi=6.283185307
 

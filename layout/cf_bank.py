@@ -1,4 +1,4 @@
-"""cf_bank: two switched 50 fF MIM units with their pull-up resistors."""
+"""cf_bank: two switched 50 fF MIM units with their drain pull-downs."""
 
 import math
 
@@ -6,7 +6,7 @@ import gdstk
 
 from parts import Mos, centre, kit_devices, label, mim_parts, place, rect, shapes, stack, via
 
-UNIT_W = 5.0
+UNIT_W = 3.75
 SEGMENTS = 4
 SEGMENT_L = 25.0
 
@@ -14,17 +14,17 @@ SEGMENT_L = 25.0
 CAPM_CLEAR = 1.5
 
 DEVICES = {
-    # one row of 8 fingers: two dummies, unit 1, unit 2, two dummies
+    # one row of 16 fingers: two dummies, unit 1, unit 2, two dummies
     "bank_switch": ("sky130_fd_pr__nfet_01v8", {
-        "w": UNIT_W, "l": 0.15, "nf": 8, "guard": 1, "viagb": 100,
+        "w": UNIT_W, "l": 0.15, "nf": 16, "guard": 1, "viagb": 100,
     }),
     "bank_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 4.85, "l": 4.85}),
     "bank_res": ("sky130_fd_pr__res_high_po_0p35", {"l": SEGMENT_L, "guard": 0}),
 }
 
 # nets of the strips, left to right, and of each finger's gate
-STRIPS = ["vss", "vss", "vss", "n1", "vss", "n2", "vss", "vss", "vss"]
-GATES = ["vss", "vss", "sel", "sel", "sel", "sel", "vss", "vss"]
+STRIPS = ["vss", "vss"] + ["vss", "n1"] * 3 + ["vss", "n2"] * 3 + ["vss", "vss", "vss"]
+GATES = ["vss", "vss"] + ["sel"] * 12 + ["vss", "vss"]
 
 
 def draw(folder):
@@ -48,10 +48,15 @@ def draw(folder):
             rect(block, "met2", x - 0.13, ring[1], x + 0.13, middle + 0.16)
             via(block, "via1", x - 0.13, ring[1], x + 0.13, ring[3])
         else:
-            drains[net] = x
+            drains.setdefault(net, []).append(x)
             rect(block, "met2", x - 0.13, middle - 0.16, x + 0.13, row.bounds[3] + 1.1)
             # inner nets are labelled too, so that benches reach them by name
             label(block, net, "met2", x, middle)
+
+    # each unit's two drain strips joined above the row
+    for net, xs in drains.items():
+        rect(block, "met2", xs[0] - 0.13, row.bounds[3] + 0.5, xs[-1] + 0.13, row.bounds[3] + 1.1)
+    drains = {net: xs[0] if net == "n1" else xs[-1] for net, xs in drains.items()}
 
     # dummy gates to their own strips, which are all vss
     for finger, net in enumerate(GATES):
@@ -113,13 +118,13 @@ def draw(folder):
     for net in ("n1", "n2"):
         x = drains[net]
         unit = units[net]
-        landing = (x - 0.3, row.bounds[3] + 0.5, x + 0.3, row.bounds[3] + 1.1)
+        landing = (x - 0.6, row.bounds[3] + 0.5, x + 0.6, row.bounds[3] + 1.1)
         stack(block, "met2", "met4", *landing)
         plate_x = centre(unit["plate"])
-        rect(block, "met4", min(x, plate_x) - 0.3, landing[1], max(x, plate_x) + 0.3, landing[3])
-        rect(block, "met4", plate_x - 0.3, landing[1], plate_x + 0.3, unit["plate"][1] + 0.5)
+        rect(block, "met4", min(x, plate_x) - 0.6, landing[1], max(x, plate_x) + 0.6, landing[3])
+        rect(block, "met4", plate_x - 0.6, landing[1], plate_x + 0.6, unit["plate"][1] + 0.5)
 
-    # pull-up resistors, four segments each, above the units
+    # pull-down resistors, four segments each, above the units
     # R1 starts at the left end of its lowest segment and R2 at the right end of
     # its own, so each reaches its unit from its own side.
     segment = devices["bank_res"]
@@ -149,14 +154,25 @@ def draw(folder):
             side = 1 - side
         chains[net] = (rows[0][start], rows[-1][side])
 
-    # sel_b: the far ends of both chains, over the top segment
+    # vss: the far ends of both chains, over the top segment, and down the
+    # left side to the switch row's ring
     far_left, far_right = chains["n1"][1], chains["n2"][1]
     bus_y = ends[-1][0][3] + 1.0
     for far in (far_left, far_right):
         stack(block, "met1", "met2", *far)
         rect(block, "met2", far[0], far[1], far[2], bus_y + 0.4)
     rect(block, "met2", far_left[0], bus_y, far_right[2], bus_y + 0.4)
-    label(block, "sel_b", "met2", axis, bus_y + 0.2)
+    drop_x = min(far_left[0], far_right[0]) - 1.0
+    rect(block, "met2", drop_x, ring[1], drop_x + 0.4, bus_y + 0.4)
+    rect(block, "met2", drop_x, bus_y, far_left[2], bus_y + 0.4)
+    # joins the first source strip's met2, which has its own via1 to the ring
+    rect(block, "met2", drop_x, ring[1], ring[0] + 0.6, ring[3])
+
+    # sel_b is no longer used inside the bank, but keeps its pin so that the
+    # level above is unchanged
+    sel_b_pin = (drop_x - 1.4, bus_y, drop_x - 1.0, bus_y + 0.4)
+    rect(block, "met2", *sel_b_pin)
+    label(block, "sel_b", "met2", centre(sel_b_pin), bus_y + 0.2)
 
     # near ends down to a landing above each top plate
     for net in ("n1", "n2"):

@@ -13,25 +13,26 @@ M2_FINGER_W = 5.0
 # capm keeps 1.34 um from any met3 that is not its own plate
 CAPM_CLEAR = 1.5
 
+# Each row contacts the ring side below it, and M2 its top side as well. The
+# generator's side and bottom contacts crowd each other at the corners, so the
+# left and right sides are contacted by side_contacts instead.
+RING_METAL = {"viagb": 100}
+
 DEVICES = {
     # each M1 row holds 36 active fingers between two dummies at each end
+    # The rows share their ring sides, and every side carries met1 on a full
+    # row of contacts, because the tap's li alone is 75 ohm per um.
     "stage_m1": ("sky130_fd_pr__nfet_01v8_lvt", {
-        "w": M1_FINGER_W, "l": 0.15, "nf": 40, "guard": 1, "viagb": 100,
-    }),
-    # The rows above the first, M2 included, share each ring side with the row
-    # below and leave it on li. met1 there would lie beside two gate straps
-    # and add about 2 fF of gate load per side.
-    "stage_m1_stacked": ("sky130_fd_pr__nfet_01v8_lvt", {
-        "w": M1_FINGER_W, "l": 0.15, "nf": 40, "guard": 1,
+        "w": M1_FINGER_W, "l": 0.15, "nf": 40, "guard": 1, **RING_METAL,
     }),
     "stage_m2": ("sky130_fd_pr__nfet_01v8", {
-        "w": M2_FINGER_W, "l": 0.15, "nf": 40, "guard": 1,
+        "w": M2_FINGER_W, "l": 0.15, "nf": 40, "guard": 1, "viagb": 100, "viagt": 100,
     }),
     "stage_bypass": ("sky130_fd_pr__nfet_01v8", {
         "w": 0.42, "l": 0.4, "nf": 1, "guard": 1, "viagb": 100,
     }),
     "stage_cb": ("sky130_fd_pr__cap_mim_m3_1", {"w": 27.2, "l": 27.2}),
-    "stage_cf": ("sky130_fd_pr__cap_mim_m3_1", {"w": 4.85, "l": 4.85}),
+    "stage_cf": ("sky130_fd_pr__cap_mim_m3_1", {"w": 2.9, "l": 2.9}),
     "stage_cas": ("sky130_fd_pr__cap_mim_m3_1", {"w": 22.2, "l": 22.2}),
     "stage_rb": ("sky130_fd_pr__res_high_po_0p35", {"l": 14.1, "guard": 0}),
 }
@@ -40,18 +41,24 @@ DEVICES = {
 GATE_STRAP = (0.145, 0.485)
 
 # source and drain bars, in the row's own coordinates
-M1_SOURCE_BAR = (1.25, 1.9)
-M1_DRAIN_BAR = (2.17, 2.82)
+M1_SOURCE_BAR = (1.0, 1.95)
+M1_DRAIN_BAR = (2.15, 3.05)
 M2_MID_BAR = (1.05, 3.2)
 M2_DRAIN_BAR = (3.37, 5.52)
 
 # met3 columns over the rows: even ones carry source (drain over M2), odd ones mid
-COLUMNS = 5
-COLUMN_W = 0.8
-COLUMN_PITCH = 4.2
+COLUMNS = 9
+COLUMN_W = 1.3
 
-SPINE_W = 1.0
-SPINE_GAP = 0.4
+SPINE_W = 1.6
+# vss bars beside the rings, between the rings and the gate spines
+VSS_BAR_W = 1.6
+SPINE_GAP = VSS_BAR_W + 0.7
+
+# gate comb: poly bar, licon and met1 beyond each diffusion edge
+POLY_BAR = (0.11, 0.44)
+CONTACT_BAR = (0.19, 0.36)
+GATE_METAL = (0.145, 0.405)
 
 
 def moved(box, dx, dy):
@@ -64,25 +71,85 @@ def mirrored(box, axis_x, dy):
 
 
 def m1_strip_net(index, strips):
-    if index <= 2 or index >= strips - 3 or index % 2 == 0:
-        return "source"
-    return "mid"
+    if index <= 1 or index >= strips - 2:
+        return "vss"
+    return "source" if index % 2 == 0 else "mid"
 
 
 def m1_gate_net(finger, fingers):
-    return "source" if finger < 2 or finger >= fingers - 2 else "gate"
+    return "vss" if finger < 2 or finger >= fingers - 2 else "gate"
 
 
-def tie_dummies(block, row, nets):
-    """Each dummy's gate pad to its own strip, as on cf_bank's switch row."""
-    half = len(nets) // 2
+def tie_dummies(block, row, nets, strip_nets):
+    """Dummy gate pads and vss strips straight to the ring met1 on their side."""
+    low = row.diff[1] - 0.785 + 0.115
+    high = row.diff[3] + 0.785 - 0.115
     for finger, net in enumerate(nets):
-        if net == "gate":
+        if net != "vss":
             continue
         pad = row.gates[finger]
-        strip = row.strips[finger + 1] if finger < half else row.strips[finger]
-        rect(block, "met1", min(pad[0], strip[0]), min(pad[1], strip[1]),
-             max(pad[2], strip[2]), max(pad[3], strip[3]))
+        if pad[1] > row.diff[3]:
+            rect(block, "met1", pad[0], pad[1], pad[2], high)
+        else:
+            rect(block, "met1", pad[0], low, pad[2], pad[3])
+    for strip, net in zip(row.strips, strip_nets):
+        if net == "vss":
+            rect(block, "met1", strip[0], low, strip[2], high)
+
+
+def side_contacts(block, taps, y0, y1):
+    """A column of mcon on the li of both vertical ring sides, clear of the corners."""
+    for side in (min(taps, key=lambda b: b[0]), max(taps, key=lambda b: b[2])):
+        x = centre(side)
+        y = y0 + 0.35
+        while y + 0.17 <= y1 - 0.35:
+            rect(block, "mcon", x - 0.085, y, x + 0.085, y + 0.17)
+            y += 0.36
+
+
+def gate_comb(block, row, nets):
+    """Both ends of every active finger on a poly bar, contacted at each finger.
+
+    At this length the kit's generator contacts each finger at one end only,
+    alternating, so we join the finger ends on both sides with our own poly
+    bar and put a licon, mcon and via1 over every finger.
+    """
+    active = [f for f, net in enumerate(nets) if net == "gate"]
+    first, last = active[0], active[-1]
+    centres = row.fingers
+    for side in ("low", "high"):
+        if side == "low":
+            edge, sign = row.diff[1], -1
+        else:
+            edge, sign = row.diff[3], 1
+
+        def band(pair):
+            a, b = edge + sign * pair[0], edge + sign * pair[1]
+            return min(a, b), max(a, b)
+
+        def padded(finger):
+            pad = row.gates[finger]
+            return (pad[1] > row.diff[3]) == (side == "high")
+
+        left = centres[first] - (0.165 if padded(first) else 0.075)
+        right = centres[last] + (0.165 if padded(last) else 0.075)
+        y0, y1 = band(POLY_BAR)
+        rect(block, "poly", left, y0, right, y1)
+        contacted = [f for f in active if centres[f] - 0.135 >= left - 1e-6 and centres[f] + 0.135 <= right + 1e-6]
+        c0, c1 = band(CONTACT_BAR)
+        for f in contacted:
+            x = centres[f]
+            rect(block, "licon", x - 0.085, c0, x + 0.085, c1)
+            rect(block, "mcon", x - 0.085, c0, x + 0.085, c1)
+        x_first, x_last = centres[contacted[0]], centres[contacted[-1]]
+        rect(block, "npc", x_first - 0.185, c0 - 0.1, x_last + 0.185, c1 + 0.1)
+        rect(block, "li", x_first - 0.165, c0, x_last + 0.165, c1)
+        m0, m1 = band(GATE_METAL)
+        rect(block, "met1", x_first - 0.165, m0, x_last + 0.165, m1)
+        middle = (m0 + m1) / 2
+        for f in contacted:
+            x = centres[f]
+            rect(block, "via1", x - 0.075, middle - 0.075, x + 0.075, middle + 0.075)
 
 
 def strip_via(block, strip, band, y0):
@@ -91,23 +158,22 @@ def strip_via(block, strip, band, y0):
     via(block, "via1", x - 0.13, y0 + band[0], x + 0.13, y0 + band[1])
 
 
-def gate_landing(block, pad):
-    """via1 on a gate pad; met1 grows to 0.32 x 0.26 around the cut."""
-    x, y = centre(pad), (pad[1] + pad[3]) / 2
-    rect(block, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    rect(block, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
-def gate_straps(block, row, nets, x0, x1):
-    """met2 straps over the gate pads on both sides of a row, each via1'd to every pad."""
+def gate_straps(block, row, x0, x1):
+    """met2 straps over the gate bars on both sides of a row."""
     low = (row.diff[1] - GATE_STRAP[1], row.diff[1] - GATE_STRAP[0])
     high = (row.diff[3] + GATE_STRAP[0], row.diff[3] + GATE_STRAP[1])
-    for finger, net in enumerate(nets):
-        if net == "gate":
-            gate_landing(block, row.gates[finger])
     for band in (low, high):
         rect(block, "met2", x0, band[0], x1, band[1])
     return [low, high]
+
+
+def pad_straps(block, row, x0, x1):
+    """M2's gate pads to met2 straps on both sides, one via1 a pad."""
+    for pad in row.gates.values():
+        x, y = centre(pad), (pad[1] + pad[3]) / 2
+        rect(block, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        rect(block, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    return gate_straps(block, row, x0, x1)
 
 
 def draw(folder):
@@ -120,12 +186,11 @@ def draw(folder):
     first = Mos(m1_cell, (0, 0), M1_FINGER_W)
     taps = shapes(m1_cell, "tap")
     pitch = round(max(b[1] for b in taps) - min(b[1] for b in taps), 3)
-    rows = [(0, first)]
-    place(block, m1_cell, 0, 0)
-    for index in range(1, M1_ROWS):
+    rows = []
+    for index in range(M1_ROWS):
         y = index * pitch
-        place(block, devices["stage_m1_stacked"], 0, y)
-        rows.append((y, Mos(devices["stage_m1_stacked"], (0, y), M1_FINGER_W)))
+        place(block, m1_cell, 0, y)
+        rows.append((y, Mos(m1_cell, (0, y), M1_FINGER_W)))
     m2_y = M1_ROWS * pitch
     place(block, devices["stage_m2"], 0, m2_y)
     m2 = Mos(devices["stage_m2"], (0, m2_y), M2_FINGER_W)
@@ -134,21 +199,36 @@ def draw(folder):
     strips = len(first.strips)
     ring_bottom = min(first.ring, key=lambda b: b[1])
 
-    # source and drain strips up to their met2 bars
+    # source and drain strips up to their met2 bars, dummies to the ring
     m1_gates = [m1_gate_net(f, fingers) for f in range(fingers)]
+    strip_nets = [m1_strip_net(i, strips) for i in range(strips)]
     for y, row in rows:
-        for index, strip in enumerate(row.strips):
-            band = M1_SOURCE_BAR if m1_strip_net(index, strips) == "source" else M1_DRAIN_BAR
-            strip_via(block, strip, band, y)
-        source = [s for i, s in enumerate(row.strips) if m1_strip_net(i, strips) == "source"]
-        drain = [s for i, s in enumerate(row.strips) if m1_strip_net(i, strips) == "mid"]
+        for strip, net in zip(row.strips, strip_nets):
+            if net != "vss":
+                strip_via(block, strip, M1_SOURCE_BAR if net == "source" else M1_DRAIN_BAR, y)
+        source = [s for s, net in zip(row.strips, strip_nets) if net == "source"]
+        drain = [s for s, net in zip(row.strips, strip_nets) if net == "mid"]
         rect(block, "met2", source[0][0] - 0.045, y + M1_SOURCE_BAR[0], source[-1][2] + 0.045, y + M1_SOURCE_BAR[1])
         rect(block, "met2", drain[0][0] - 0.045, y + M1_DRAIN_BAR[0], drain[-1][2] + 0.045, y + M1_DRAIN_BAR[1])
-        tie_dummies(block, row, m1_gates)
+        tie_dummies(block, row, m1_gates, strip_nets)
+        gate_comb(block, row, m1_gates)
     for index, strip in enumerate(m2.strips):
         strip_via(block, strip, M2_MID_BAR if index % 2 == 0 else M2_DRAIN_BAR, m2_y)
     rect(block, "met2", m2.strips[0][0] - 0.045, m2_y + M2_MID_BAR[0], m2.strips[-1][2] + 0.045, m2_y + M2_MID_BAR[1])
     rect(block, "met2", m2.strips[1][0] - 0.045, m2_y + M2_DRAIN_BAR[0], m2.strips[-2][2] + 0.045, m2_y + M2_DRAIN_BAR[1])
+
+    # mcon on both vertical ring sides of every row
+    for y, row in rows + [(m2_y, m2)]:
+        row_taps = shapes(m1_cell if row is not m2 else devices["stage_m2"], "tap", (0, y))
+        side_contacts(block, [b for b in row_taps if b[3] - b[1] > 1.0], y + 0.085, max(b[3] for b in row_taps) - 0.085)
+
+    # vss bars on met1 outside both ring sides, from the lowest ring to M2's top ring
+    ring_outer = (min(b[0] for b in taps), max(b[2] for b in taps))
+    vss_low = ring_bottom[1] - 2.4
+    vss_top = m2.bounds[3]
+    vss_bars = [(ring_outer[0] - VSS_BAR_W, ring_outer[0] + 0.23), (ring_outer[1] - 0.23, ring_outer[1] + VSS_BAR_W)]
+    for x0, x1 in vss_bars:
+        rect(block, "met1", x0, vss_low, x1, vss_top)
 
     # spines: gate on both sides of M1, vcas on the right of M2
     left_spine = (first.bounds[0] - SPINE_GAP - SPINE_W, first.bounds[0] - SPINE_GAP)
@@ -158,7 +238,7 @@ def draw(folder):
     # gate straps on both sides of every row, fed from both spines
     gate_bands = []
     for y, row in rows:
-        gate_bands += gate_straps(block, row, m1_gates, left_spine[0], right_spine[1])
+        gate_bands += gate_straps(block, row, left_spine[0], right_spine[1])
     # four via2 cuts at each strap end, grown away from the ring
     for index, (low, high) in enumerate(gate_bands):
         if index % 2 == 0:
@@ -169,30 +249,34 @@ def draw(folder):
             via(block, "via2", spine[0], landing[0], spine[1], landing[1])
 
     # vcas straps on M2, out to the right
-    vcas_bands = gate_straps(block, m2, ["gate"] * len(m2.fingers), m2.gates[0][0] - 0.2, right_spine[1])
+    vcas_bands = pad_straps(block, m2, m2.gates[0][0] - 0.2, right_spine[1])
     for low, high in vcas_bands:
         via(block, "via2", right_spine[0], low - 0.1, right_spine[1], high + 0.1)
     vcas_spine = (right_spine[0], vcas_bands[0][0] - 0.1, right_spine[1], vcas_bands[1][1] + 0.1)
     rect(block, "met3", *vcas_spine)
 
-    # met3 columns
-    row_centre = (first.strips[0][0] + first.strips[-1][2]) / 2
-    start = row_centre - (COLUMNS * COLUMN_PITCH - (COLUMN_PITCH - COLUMN_W)) / 2
-    columns = [(start + i * COLUMN_PITCH, start + i * COLUMN_PITCH + COLUMN_W) for i in range(COLUMNS)]
+    # met3 columns, spread over the source bar
+    source_strips = [s for s, net in zip(first.strips, strip_nets) if net == "source"]
+    row_centre = (source_strips[0][0] + source_strips[-1][2]) / 2
+    span = source_strips[-1][2] - source_strips[0][0] + 0.09
+    column_pitch = (span - COLUMN_W) / (COLUMNS - 1)
+    start = row_centre - span / 2
+    columns = [(start + i * column_pitch, start + i * column_pitch + COLUMN_W) for i in range(COLUMNS)]
     source_columns = columns[0::2]
     mid_columns = columns[1::2]
 
     # source: down to a met4 bus under the rows, then to the bottom edge
     bus = (-2.6, -0.8)
-    crossbar = (-4.4, -2.9)
+    crossbar = (-5.9, -2.9)
     bottom = crossbar[0]
     top_source = rows[-1][0] + M1_SOURCE_BAR[1]
     for x0, x1 in source_columns:
         rect(block, "met3", x0, bus[0], x1, top_source)
         for y, row in rows:
             via(block, "via2", x0, y + M1_SOURCE_BAR[0], x1, y + M1_SOURCE_BAR[1])
-        via(block, "via3", x0, bus[0], x1, bus[1])
-    rect(block, "met4", source_columns[0][0], bus[0], source_columns[-1][1], bus[1])
+        via(block, "via3", x0, bus[0], x1, top_source)
+    # a met4 plate over the rows carries the source current down in parallel with the columns
+    rect(block, "met4", source_columns[0][0], bus[0], source_columns[-1][1], top_source)
     source_port = (row_centre - 4.0, bottom, row_centre + 4.0, bus[1])
     rect(block, "met4", *source_port)
     label(block, "source", "met4", row_centre, bottom + 0.5)
@@ -232,11 +316,20 @@ def draw(folder):
     # gate port: C_F's top plate joined to the spine's foot on met4
     foot = (cf_plate[2] - 0.5, bottom, left_spine[1], bus[1] - 0.2)
     rect(block, "met4", *foot)
-    label(block, "gate", "met4", centre(foot), bottom + 0.5)
+    label(block, "gate", "met4", sum(left_spine) / 2, bottom + 0.5)
+
+    # vss plate under the rows, joining both bars, the lowest ring and the pin
+    plate_box = (vss_bars[0][0], vss_low, vss_bars[1][1], ring_bottom[3])
+    rect(block, "met1", *plate_box)
+    via(block, "via1", plate_box[0], plate_box[1], plate_box[2], ring_bottom[1] - 0.2)
+    vss_pin = (source_port[2] + 0.6, bottom, source_port[2] + 3.6, vss_low + 0.5)
+    rect(block, "met2", *vss_pin)
+    label(block, "vss", "met2", centre(vss_pin), bottom + 0.5)
 
     # vss: the lowest ring to C_F's bottom plate, through a met3 tab of the plate
     tab = (cf_metal[2] - 0.1, ring_bottom[1] - 0.5, left_spine[0] - 0.3, ring_bottom[3] + 0.2)
     stack(block, "met1", "met3", *tab)
+    rect(block, "met3", cf_metal[2] - 0.6, cf_metal[3] - 0.6, cf_metal[2], tab[3])
     rect(block, "met1", tab[0], ring_bottom[1], ring_bottom[0] + 0.3, ring_bottom[3])
 
     # DC block Cb, two units stacked on the left
@@ -302,7 +395,6 @@ def draw(folder):
     stack(block, "met1", "met3", *cas_tab)
     rect(block, "met1", ring_bottom[2] - 0.3, ring_bottom[1], cas_tab[0] + 0.1, ring_bottom[3])
     rect(block, "met4", cas_contacts[0][0], cas_contacts[0][3] - 1.0, cas_contacts[0][2], cas_contacts[1][1] + 1.0)
-    label(block, "vss", "met4", centre(cas_contacts[0]), bottom + 2.0)
 
     # vcas: spine to both top plates
     rect(block, "met4", cas_plates[0][0], cas_plates[0][3] - 1.0, cas_plates[0][0] + 2.0, cas_plates[1][1] + 1.0)
