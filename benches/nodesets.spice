@@ -24,10 +24,10 @@
 .nodeset v(xdut.xctrl.xarmed.a_1283_21)=1.6
 
 * bank switch drains and bias nodes near their awake values
-* A closed bank switch holds its drain at exactly 0 V with nothing else on it
-* in DC, and Newton then fails at ff, -40 C. The gmin stepping that follows
-* drops the nodesets above and can leave the register set.
-.nodeset v(xdut.xbank.n1)={vdd-mode_level} v(xdut.xbank.n2)={vdd-mode_level}
+* A bank drain sits at exactly 0 V in either mode with nothing else on it in
+* DC, and Newton then failed at ff, -40 C without a hint. The gmin stepping
+* that follows drops the nodesets above and can leave the register set.
+.nodeset v(xdut.xbank.n1)=0 v(xdut.xbank.n2)=0
 .nodeset v(xdut.vbn)=0.7 v(xdut.vbias)=0.7 v(xdut.gate)=0.7 v(iref)=0.75
 .nodeset v(xdut.drain)={vdd} v(xdut.vcas)=1.05 v(xdut.xstage.mid)=0.3 v(xdut.xmirror.ref)=0.3
 .nodeset v(xdut.xbuffer.supply)={vdd} v(xdut.xbuffer.source)=0.85 v(xdut.xbuffer.sink)=0.3

@@ -49,9 +49,9 @@ XRd drain vdd vss sky130_fd_pr__res_high_po_5p73 l=5.77
 * Port nets of each block, and the MIM bottom plates that face the substrate
 * (2% of the MIM), which the kit's MIM model leaves out.
 Cw_rfin rfin vss {wire_stage*65f}
-* The gate's share follows the drawn lna_stage, whose extraction gives
-* about 75 fF on the gate.
-Cw_gate gate vss {wire_stage*60f + wire_bank*8f}
+* The gate's share follows the drawn lna_stage, whose extraction puts about
+* 127 fF on the gate (68 fF to vss, 32 to the source, 24 to mid).
+Cw_gate gate vss {wire_stage*125f + wire_bank*8f}
 Cw_source source vss {wire_stage*15f}
 Cw_drain drain vss {wire_stage*15f}
 Cw_vcas_bias vbias vss {wire_mirror*10f + wire_stage*5f}

@@ -22,7 +22,7 @@ F_CENTRE = 2.44e9
 # shows up as a gap between the model and the transistors.
 @dataclass(frozen=True)
 class Design:
-    lg: float = 8.5e-9
+    lg: float = 7.5e-9
     ls: float = 1.3e-9
     l_route: float = 0.2e-9
     ld: float = 2.0e-9
