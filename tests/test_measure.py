@@ -497,6 +497,17 @@ def test_excursion_of_a_kick_both_ways(sign):
     assert late == pytest.approx(-sign * 0.1 * (1 - math.exp(-95 / 40)), rel=0.02)
 
 
+def test_excursion_picks_the_larger_deviation_in_both_orders():
+    # a large kick ahead of the smaller slow move
+    t, v = kicked_tone(0.2)
+    half = 0.5 / F0
+    assert measure.excursion(t, v, F0, 100e-9, 10e-9, 95e-9) == pytest.approx(
+        0.2 * math.exp(-half / 5e-9) - 0.1 * half / 40e-9, rel=0.01)
+    # and a small one ahead of the larger move, of the other sign
+    t, v = kicked_tone(0.036)
+    assert measure.excursion(t, v, F0, 100e-9, 10e-9, 95e-9) < -0.09
+
+
 def test_excursion_reads_the_level_before_the_edge_only():
     t, v = kicked_tone(0.036)
     shifted = v + np.where(t < 50e-9, 0.5, 0)
