@@ -83,6 +83,10 @@ wrdata edge.dat v(rfout) v(hg)
 wrdata gate.dat v(xdut.byp) v(xdut.gate) l.xdut.lr_source#branch
 
 * final level: AC gain at the new mode's settled awake operating point
+* The circuit is reset first, because an op that starts from the transient's
+* end, where byp_q is still set, fell back to gmin stepping at ss_hot, which
+* drops the nodesets and kept byp_q set.
+reset
 save v(rfout) v(xdut.byp)
 op
 wrdata op.dat v(xdut.byp)
