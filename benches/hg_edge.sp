@@ -83,10 +83,10 @@ wrdata edge.dat v(rfout) v(hg)
 wrdata gate.dat v(xdut.byp) v(xdut.gate) l.xdut.lr_source#branch
 
 * final level: AC gain at the new mode's settled awake operating point
-* The circuit is reset first, because an op that starts from the transient's
-* end, where byp_q is still set, fell back to gmin stepping at ss_hot, which
-* drops the nodesets and kept byp_q set.
-reset
+* The op runs on Sparse 1.3, not KLU. With KLU, Newton failed at ss_hot and
+* the gmin stepping that followed dropped the nodesets, which left the mode
+* detector armed and byp_q set.
+option sparse
 save v(rfout) v(xdut.byp)
 op
 wrdata op.dat v(xdut.byp)
