@@ -14,14 +14,57 @@
 .nodeset v(xdut.xctrl.xbyp_q.a_1602_47)=1.6
 .nodeset v(xdut.xctrl.xbyp_q.a_1182_261)=1.6
 
-* mode detector disarmed
+* the other registers of the released state
 * With armed low, mode_held's state cannot clear the count or set byp_q, and
-* an AC run has no clock edge that would arm it.
+* an AC run has no clock edge that would arm it. Without hints on every
+* register, Newton failed under KLU at ss_hot, and the gmin stepping that
+* followed dropped the nodesets. The count holds 12 once released. An
+* unknown node with a value in braces stops ngspice, so the registers that
+* hold the mode get no copy without the '#'.
 .nodeset v(xdut.xctrl.armed)=0
 .nodeset v(xdut.xctrl.xarmed.a_1108_47#)=0
 .nodeset v(xdut.xctrl.xarmed.a_1283_21#)=1.6
+.nodeset v(xdut.xctrl.xrelease_sync_0.a_1108_47#)=1.6
+.nodeset v(xdut.xctrl.xrelease_sync_0.a_1283_21#)=0
+.nodeset v(xdut.xctrl.xrelease_sync_1.a_1108_47#)=1.6
+.nodeset v(xdut.xctrl.xrelease_sync_1.a_1283_21#)=0
+.nodeset v(xdut.xctrl.xrestart_sync_0.a_1108_47#)=1.6
+.nodeset v(xdut.xctrl.xrestart_sync_0.a_1283_21#)=0
+.nodeset v(xdut.xctrl.xrestart_sync_1.a_1108_47#)=1.6
+.nodeset v(xdut.xctrl.xrestart_sync_1.a_1283_21#)=0
+.nodeset v(xdut.xctrl.xcount_0.a_1108_47#)=0
+.nodeset v(xdut.xctrl.xcount_0.a_1283_21#)=1.6
+.nodeset v(xdut.xctrl.xcount_1.a_1108_47#)=0
+.nodeset v(xdut.xctrl.xcount_1.a_1283_21#)=1.6
+.nodeset v(xdut.xctrl.xcount_2.a_1108_47#)=1.6
+.nodeset v(xdut.xctrl.xcount_2.a_1283_21#)=0
+.nodeset v(xdut.xctrl.xcount_3.a_1108_47#)=1.6
+.nodeset v(xdut.xctrl.xcount_3.a_1283_21#)=0
+.nodeset v(xdut.xctrl.xhg_sync_0.a_1108_47#)={mode_level}
+.nodeset v(xdut.xctrl.xhg_sync_0.a_1283_21#)={vdd-mode_level}
+.nodeset v(xdut.xctrl.xhg_sync_1.a_1108_47#)={mode_level}
+.nodeset v(xdut.xctrl.xhg_sync_1.a_1283_21#)={vdd-mode_level}
+.nodeset v(xdut.xctrl.xmode_held.a_1108_47#)={mode_level}
+.nodeset v(xdut.xctrl.xmode_held.a_1283_21#)={vdd-mode_level}
+* the same where the kit cells come extracted
 .nodeset v(xdut.xctrl.xarmed.a_1108_47)=0
 .nodeset v(xdut.xctrl.xarmed.a_1283_21)=1.6
+.nodeset v(xdut.xctrl.xrelease_sync_0.a_1108_47)=1.6
+.nodeset v(xdut.xctrl.xrelease_sync_0.a_1283_21)=0
+.nodeset v(xdut.xctrl.xrelease_sync_1.a_1108_47)=1.6
+.nodeset v(xdut.xctrl.xrelease_sync_1.a_1283_21)=0
+.nodeset v(xdut.xctrl.xrestart_sync_0.a_1108_47)=1.6
+.nodeset v(xdut.xctrl.xrestart_sync_0.a_1283_21)=0
+.nodeset v(xdut.xctrl.xrestart_sync_1.a_1108_47)=1.6
+.nodeset v(xdut.xctrl.xrestart_sync_1.a_1283_21)=0
+.nodeset v(xdut.xctrl.xcount_0.a_1108_47)=0
+.nodeset v(xdut.xctrl.xcount_0.a_1283_21)=1.6
+.nodeset v(xdut.xctrl.xcount_1.a_1108_47)=0
+.nodeset v(xdut.xctrl.xcount_1.a_1283_21)=1.6
+.nodeset v(xdut.xctrl.xcount_2.a_1108_47)=1.6
+.nodeset v(xdut.xctrl.xcount_2.a_1283_21)=0
+.nodeset v(xdut.xctrl.xcount_3.a_1108_47)=1.6
+.nodeset v(xdut.xctrl.xcount_3.a_1283_21)=0
 
 * bank switch drains and bias nodes near their awake values
 * A closed bank switch holds its drain at exactly 0 V with nothing else on it
