@@ -10,8 +10,15 @@ XMheader supply en_b vddb vddb sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=60
 
 * follower, 200 um
 * gm/ID near 10 at 5 mA. About -6 dB into 50 ohm and 180 fF of input at tt.
-XMfollower supply in source vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
+XMfollower supply follower_gate source vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 + ad=33 as=34.65 pd=213.2 ps=223.86
+
+* follower gate resistor, 20 ohm
+* With bond wires on vdd and vss the tank node looks inductive at 10 GHz, and
+* the follower's output then nears a lossless reflection (mu 1.11 there). The
+* resistor damps it for about 0.2 dB of S21 and 0.1 dB of NF, since it loads
+* the tank through the follower's input capacitance.
+XRgate in follower_gate sky130_fd_pr__res_generic_po w=4 l=1.65
 
 * power-down clamp of the follower's source
 * With the sink and the header off, the source and the output capacitor would

@@ -21,6 +21,7 @@ DEVICES = {
     "buffer_decap_stacked": ("sky130_fd_pr__nfet_01v8", {"w": 5.0, "l": 2.0, "nf": 20, "guard": 1}),
     "buffer_decap_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 21.0, "l": 21.0, "nx": 2, "ny": 3}),
     "buffer_damp": ("sky130_fd_pr__res_generic_po", {"w": 26.5, "l": 1.65, "guard": 0}),
+    "buffer_rgate": ("sky130_fd_pr__res_generic_po", {"w": 4.0, "l": 1.65, "guard": 0}),
 }
 
 SINK_ROWS = 5
@@ -28,7 +29,7 @@ DECAP_ROWS = 12
 ROW_GAP = 1.2
 
 # left channel: one met3 column a net
-COLUMNS = ["vss", "vbn", "sink", "cascode_gate", "source", "in", "supply", "en_b", "vddb"]
+COLUMNS = ["vss", "vbn", "sink", "cascode_gate", "source", "follower_gate", "in", "supply", "en_b", "vddb"]
 COLUMN_W = 0.6
 COLUMN_PITCH = 1.1
 COLUMN_START = -1.5
@@ -196,7 +197,7 @@ def draw(folder):
     # cascode, follower and header, each in its own ring
     plan = [
         ("buffer_cascode", ("sink", "source"), "cascode_gate", "vss"),
-        ("buffer_follower", ("source", "supply"), "in", "vss"),
+        ("buffer_follower", ("source", "supply"), "follower_gate", "vss"),
         ("buffer_header", ("vddb", "supply"), "en_b", "vddb"),
     ]
     rows = {}
@@ -325,6 +326,19 @@ def draw(folder):
     via(block, "via1", high_pad[0] - 0.035, high_pad[3] - 0.6, high_pad[2] + 0.035, high_pad[3])
     rect(block, "met2", high_pad[0] - 0.035, high_pad[3] - 0.6, high_pad[2] + 0.035, link[1])
     label(block, "vcas", "met2", centre(high_pad), link[1] - 0.3)
+
+    # follower gate resistor right of Rcas, both ends to the channel on met2 under Ccas
+    rgate = devices["buffer_rgate"]
+    rgate_pads = sorted(shapes(rgate, "met1"), key=lambda b: b[1])
+    rgate_x = rcas_x + 2.0
+    rgate_y = ccas_y + 4.0
+    place(block, rgate, rgate_x, rgate_y)
+    for pad, net in zip(rgate_pads, ("in", "follower_gate")):
+        x0, x1 = pad[0] + rgate_x, pad[2] + rgate_x
+        band = (pad[1] + rgate_y + 0.5, pad[1] + rgate_y + 1.1)
+        via(block, "via1", x0, band[0], x1, band[1])
+        rect(block, "met2", column_x(net)[0], band[0], x1, band[1])
+        wiring.reach(block, net, band[0], band[1])
 
     # decoupling right of the output MIMs: MOS rows under a MIM array
     cout_metal = shapes(cout, "met3", (cout_x, cout_y))
