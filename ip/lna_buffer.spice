@@ -60,11 +60,14 @@ XMsink4 sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
 XMsink5 sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
 + ad=16.5 as=17.325 pd=113.2 ps=118.86 sa=1.27 sb=1.27 sd=0.33
 
-* supply decoupling, vdd to vss, about 24 pF
+* supply decoupling, vdd to vss, 24.6 pF at tt
 * The tank returns to vdd, so vdd must be an AC ground inside the IP. Twelve
-* rows of MOS gate under six MIM units, all behind a 3 ohm damping resistor:
-* without it the decoupling and 1.5 nH of package ring near 0.8 GHz, and the
-* source-side bounce gives the input a negative real part (mu below -1).
+* rows of MOS gate (19 pF) under six MIM units, all behind a 3 ohm damping
+* resistor: without it the decoupling and 1.5 nH of package ring near 0.8 GHz,
+* and the bounce on M1's source gives the input a negative real part (mu
+* below -1). The gates sit at vdd and the diffusions at vss, so no junction
+* is reverse-biased in power-down. The kit's models carry no gate tunnelling
+* (igcmod = 0), so no run shows the gates' leakage.
 XRdamp vdd decoupling sky130_fd_pr__res_generic_po w=26.5 l=1.65
 XMdec1 vss decoupling vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
 + ad=14.5 as=15.95 pd=105.8 ps=116.38
