@@ -17,21 +17,35 @@ XMref iref en vbn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8
 XMcr vbn vcas ref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=1.65 as=3.1 pd=10.66 ps=21.24
 
-* mirror array, one row of 6 fingers with two dummies at each end
-* Order: dummies, low-power unit, reference unit, low-power unit, dummies.
-* A unit is two of M1's 2.5 um fingers. sa, sb and sd are the drawn distances
-* from each unit's outer gates to the ends of the shared diffusion.
-XMd ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
-+ ad=0.825 as=1.65 pd=5.66 ps=11.32 sa=2.23 sb=2.23 sd=0.33
+* mirror units, each two of M1's 2.5 um fingers on its own island
+* Order: low-power unit, reference unit, low-power unit. Two dummies at each
+* end of every island give each unit M1's own sa, sb and sd.
+XMd ref vbn ref_source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
++ ad=0.825 as=0.825 pd=5.66 ps=5.66 sa=1.27 sb=1.27 sd=0.33
+XMd_dummy ref_source vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
++ ad=0.825 as=0.825 pd=5.66 ps=5.66
 
-* low-power units and their switch
+* reference unit's source resistor, 39 ohm
+* M1 has about 0.54 ohm of source metal to its source pin, which is 39 ohm
+* for a unit of 1/72 of its width, so vbn rises by M1's own drop. Wide, so
+* that the 29 contacts of each head add only about 5 ohm at tt.
+XRd ref_source vss sky130_fd_pr__res_generic_po w=10 l=8.05
+
+* low-power units, their resistors and their switch
 * Two more units set the ratio in low-power mode to a third of high-gain.
+* Each has its own 39 ohm, so that the drop per unit holds in both modes.
 XMmode extra mode_b ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.65 as=3.1 pd=10.66 ps=21.24
-XMe1 extra vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
-+ ad=0.825 as=1.65 pd=5.66 ps=11.32 sa=1.27 sb=3.19 sd=0.33
-XMe2 extra vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
-+ ad=0.825 as=1.65 pd=5.66 ps=11.32 sa=3.19 sb=1.27 sd=0.33
+XMe1 extra vbn low1_source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
++ ad=0.825 as=0.825 pd=5.66 ps=5.66 sa=1.27 sb=1.27 sd=0.33
+XMe1_dummy low1_source vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
++ ad=0.825 as=0.825 pd=5.66 ps=5.66
+XRe1 low1_source vss sky130_fd_pr__res_generic_po w=10 l=8.05
+XMe2 extra vbn low2_source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
++ ad=0.825 as=0.825 pd=5.66 ps=5.66 sa=1.27 sb=1.27 sd=0.33
+XMe2_dummy low2_source vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
++ ad=0.825 as=0.825 pd=5.66 ps=5.66
+XRe2 low2_source vss sky130_fd_pr__res_generic_po w=10 l=8.05
 
 * cascode bias: a weak diode fed from vdd through 15 kohm
 * vcas leaves the reference unit, M1 and the buffer's sink 0.2 to 0.45 V of

@@ -12,6 +12,11 @@ RF_ROWS = 4
 RF_PITCH = 0.83
 RCAS_L = 15.0
 
+# unit source resistors, 39 ohm each, under the band
+SOURCE_W = 10.0
+SOURCE_L = 8.05
+SOURCE_GAP = 1.0
+
 # capm keeps 1.34 um from any met3 that is not its own plate
 CAPM_CLEAR = 1.5
 
@@ -20,7 +25,7 @@ LVT = "sky130_fd_pr__nfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 
 DEVICES = {
-    "mirror_row": (LVT, {"w": 2.5, "l": 0.15, "nf": 10, **GUARD}),
+    "mirror_unit": (LVT, {"w": 2.5, "l": 0.15, "nf": 6, **GUARD}),
     "ref_switch": (LVT, {"w": 5.0, "l": 0.5, "nf": 8, **GUARD}),
     "ref_cascode": (NFET, {"w": 5.0, "l": 0.15, "nf": 2, **GUARD}),
     "lvt_switch": (LVT, {"w": 5.0, "l": 0.15, "nf": 2, **GUARD}),
@@ -31,17 +36,25 @@ DEVICES = {
     "filter_res_long": ("sky130_fd_pr__res_high_po_0p35", {"l": 41.03, "nx": RF_ROWS, "guard": 0}),
     "filter_res_short": ("sky130_fd_pr__res_high_po_0p35", {"l": 41.02, "nx": RF_ROWS, "guard": 0}),
     "cas_res": ("sky130_fd_pr__res_high_po_0p35", {"l": RCAS_L, "guard": 0}),
+    "source_res": ("sky130_fd_pr__res_generic_po", {"w": SOURCE_W, "l": SOURCE_L, "guard": 0}),
 }
 
-# mirror row, strips left to right and each finger's gate:
-# dummies, XMe1, XMd, XMe2, dummies
-ROW_STRIPS = ["vss", "vss", "vss", "extra", "vss", "ref", "vss", "extra", "vss", "vss", "vss"]
-ROW_GATES = ["vss", "vss", "vbn", "vbn", "vbn", "vbn", "vbn", "vbn", "vss", "vss"]
+# mirror units, each its own island: two dummies, the unit, two dummies
+# Each unit's source goes down to its own resistor, left to right in the
+# order of the islands.
+UNITS = [("XMe1", "low1_source", "extra"), ("XMd", "ref_source", "ref"), ("XMe2", "low2_source", "extra")]
+UNIT_GATES = ["vss", "vss", "vbn", "vbn", "vss", "vss"]
+SOURCES = [source for _, source, _ in UNITS]
+
+
+def unit_strips(source, drain):
+    return ["vss", "vss", source, drain, source, "vss", "vss"]
+
 
 # band of transistors, left to right: cell, strip nets, gate net
 BAND = [
     ("XMref", "ref_switch", ["vbn", "iref"] * 4 + ["vbn"], "en"),
-    ("mirror", "mirror_row", ROW_STRIPS, "vbn"),
+    *[(name, "mirror_unit", unit_strips(source, drain), "vbn") for name, source, drain in UNITS],
     ("XMcr", "ref_cascode", ["ref", "vbn", "ref"], "vcas"),
     ("XMmode", "lvt_switch", ["ref", "extra", "ref"], "mode_b"),
     ("XMbyp", "lvt_switch", ["vbias", "vbn", "vbias"], "byp"),
@@ -187,11 +200,17 @@ def draw(folder):
         x += right + GAP
     band_right = max(device.right for device in band.values())
 
+    # unit sources go down past the bus to their resistors on met2
+    sinking = []
     for name, cell, nets, gate in BAND:
         device = band[name]
         for strip, net in zip(device.strips, nets):
             if net in ("vss", "vdd"):
                 to_ring(block, device, strip)
+            elif net in SOURCES:
+                x_strip, y = centre(strip), strip[1] + 0.16
+                via(block, "via1", x_strip - 0.13, y - 0.16, x_strip + 0.13, y + 0.16)
+                sinking.append((net, x_strip, y + 0.16))
             else:
                 # vias at the strip's top, so that they clear a neighbour's,
                 # which goes down from the strip's bottom
@@ -205,34 +224,41 @@ def draw(folder):
     rect(block, "met1", pads[0][0], pads[0][1], pads[-1][2], pads[-1][3])
     label(block, "en", "met1", centre(switch.diff), middle(pads[0]))
 
-    # mirror row: dummy gates onto their own vss strips
-    row = band["mirror"]
-    pads = row.top_pads + row.bottom_pads
-    for pad in pads:
-        finger = finger_of(row, pad)
-        if ROW_GATES[finger] != "vss":
-            continue
-        strip = row.strips[finger + 1] if finger < len(ROW_GATES) // 2 else row.strips[finger]
-        rect(block, "met1", min(pad[0], strip[0]), min(pad[1], strip[1]), max(pad[2], strip[2]), max(pad[3], strip[3]))
+    # mirror units
+    # A dummy's gate pad is tied to the nearest vss strip along the strip
+    # itself, since the unit's source strip sits right beside the pad.
+    for name, _, _ in UNITS:
+        unit = band[name]
+        for pad in unit.top_pads + unit.bottom_pads:
+            finger = finger_of(unit, pad)
+            if UNIT_GATES[finger] != "vss":
+                continue
+            nets = [net for n, _, net, _ in BAND if n == name][0]
+            sides = (finger + 1, finger) if finger < len(UNIT_GATES) // 2 else (finger, finger + 1)
+            strip = unit.strips[next(side for side in sides if nets[side] == "vss")]
+            above = pad[1] > unit.diff[3]
+            rect(block, "met1", strip[0], strip[1] if above else pad[1], strip[2], pad[3] if above else strip[3])
+            rect(block, "met1", min(pad[0], strip[0]), pad[1], max(pad[2], strip[2]), pad[3])
 
-    # active gates: a bar on each side; the top one leaves upwards over the
-    # vss strip between the extra and ref drains, the bottom one climbs on
-    # met3 over the ref drain to meet it
-    top = [p for p in row.top_pads if ROW_GATES[finger_of(row, p)] == "vbn"]
-    bottom = [p for p in row.bottom_pads if ROW_GATES[finger_of(row, p)] == "vbn"]
-    rect(block, "met1", top[0][0], top[0][1], top[-1][2], top[-1][3])
-    rect(block, "met1", bottom[0][0], bottom[0][1], bottom[-1][2], bottom[-1][3])
-    ref_strip = ROW_STRIPS.index("ref")
-    x_gate = centre(row.strips[ref_strip - 1])
-    x_ref = centre(row.strips[ref_strip])
-    landing = (x_gate - 0.2, row.exit[0], x_gate + 0.2, row.exit[0] + 0.37)
-    rect(block, "met1", landing[0], top[0][1], landing[2], landing[3])
-    stack(block, "met1", "met3", *landing)
-    tap_bottom = (x_ref - 0.2, bottom[0][3] - 0.37, x_ref + 0.2, bottom[0][3])
-    stack(block, "met1", "met3", *tap_bottom)
-    rect(block, "met3", tap_bottom[0], tap_bottom[1], tap_bottom[2], landing[3])
-    rect(block, "met3", landing[0], landing[1], tap_bottom[2], landing[3])
-    rising.append(("vbn", x_gate, landing[1]))
+        # active gates: the kit puts the two pads on opposite sides, so the
+        # bottom one climbs on met3 over the drain strip, whose met2 leaves
+        # upwards, and lands beside the top one over a source strip, whose
+        # met2 leaves downwards
+        top = [p for p in unit.top_pads if UNIT_GATES[finger_of(unit, p)] == "vbn"][0]
+        bottom = [p for p in unit.bottom_pads if UNIT_GATES[finger_of(unit, p)] == "vbn"][0]
+        x_drain = centre(unit.strips[UNIT_GATES.index("vbn") + 1])
+        x_source = centre(unit.strips[UNIT_GATES.index("vbn") + 2])
+        climb = (x_drain - 0.185, bottom[3] - 0.37, x_drain + 0.185, bottom[3])
+        rect(block, "met1", bottom[0], bottom[1], climb[2], bottom[3])
+        stack(block, "met1", "met3", *climb)
+        landing = (x_source - 0.155, top[1], x_source + 0.215, top[1] + 0.37)
+        rect(block, "met1", top[0], top[1], landing[2], top[3])
+        stack(block, "met1", "met3", *landing)
+        rect(block, "met3", climb[0], climb[1], climb[2], landing[3])
+        rect(block, "met3", climb[0], landing[1], landing[2], landing[3])
+        out = gate_exit(block, top, unit, unit.left - 0.4)
+        via(block, "via1", *out)
+        rising.append(("vbn", centre(out), out[1]))
 
     # two-finger rows: gate loops
     loop = gate_loop(block, band["XMcr"])
@@ -266,6 +292,49 @@ def draw(folder):
     bus = (min(d.ring[0] for d in nfets), -1.3, max(d.ring[2] for d in nfets), nfets[0].ring[3])
     rect(block, "met1", *bus)
     label(block, "vss", "met1", bus[0] + 0.5, middle(bus))
+
+    # unit source resistors under the bus, in the islands' order
+    # The leftmost island takes the lowest met2 track, so that no track
+    # crosses another net's column.
+    resistor = devices["source_res"]
+    bottom_pad, top_pad = sorted(shapes(resistor, "met1"), key=lambda b: b[1])
+    (res_left, _), (res_right, _) = resistor.bounding_box()
+    pitch = snap(res_right - res_left + SOURCE_GAP)
+    track_y = {net: bus[1] - 0.65 - (len(SOURCES) - 1 - index) * TRACK_PITCH for index, net in enumerate(SOURCES)}
+    res_y = snap(min(track_y.values()) - 0.75 - top_pad[3])
+    middle_x = sum(x for net, x, _ in sinking if net == SOURCES[1]) / 2
+    first_x = snap(middle_x - (len(SOURCES) - 1) / 2 * pitch - centre(top_pad))
+    segments = []
+    for index, net in enumerate(SOURCES):
+        res_x = first_x + index * pitch
+        place(block, resistor, res_x, res_y)
+        pad = (top_pad[0] + res_x, top_pad[1] + res_y, top_pad[2] + res_x, top_pad[3] + res_y)
+        columns = [x for n, x, _ in sinking if n == net]
+        drop = min(max(sum(columns) / len(columns), pad[0] + 0.4), pad[2] - 0.4)
+        y = track_y[net]
+        for x, top in [(x, y_top) for n, x, y_top in sinking if n == net]:
+            rect(block, "met2", x - 0.13, y - 0.15, x + 0.13, top)
+            segments.append((net, x - 0.13, y - 0.15, x + 0.13, top))
+        low, high = min(columns + [drop]), max(columns + [drop])
+        rect(block, "met2", low - 0.13, y - 0.15, high + 0.13, y + 0.15)
+        segments.append((net, low - 0.13, y - 0.15, high + 0.13, y + 0.15))
+        via(block, "via1", drop - 0.15, pad[3] - 0.4, drop + 0.15, pad[3] - 0.1)
+        rect(block, "met2", drop - 0.15, pad[3] - 0.4, drop + 0.15, y + 0.15)
+        segments.append((net, drop - 0.15, pad[3] - 0.4, drop + 0.15, y + 0.15))
+        label(block, net, "met2", drop, y)
+    for index, (net, *box) in enumerate(segments):
+        for other, *box2 in segments[index + 1:]:
+            apart = box[2] + 0.14 <= box2[0] or box2[2] + 0.14 <= box[0] or box[3] + 0.14 <= box2[1] or box2[3] + 0.14 <= box[1]
+            if net != other and not apart:
+                raise RuntimeError(f"source routes of {net} and {other} collide near x = {box[0]:.2f}")
+
+    # their far ends: a met1 bar under all three, up both sides onto the bus
+    last_x = first_x + (len(SOURCES) - 1) * pitch
+    floor = (first_x + bottom_pad[0], res_y + bottom_pad[1], last_x + bottom_pad[2], res_y + bottom_pad[3])
+    rect(block, "met1", *floor)
+    for x in (first_x + res_left - 0.6, last_x + res_right + 0.2):
+        rect(block, "met1", x, floor[1], x + 0.4, bus[3])
+        rect(block, "met1", min(x, floor[0]), floor[1], max(x + 0.4, floor[2]), floor[3])
 
     # channel: one met3 track per net, shared where spans allow
     spans = {}
