@@ -1,6 +1,6 @@
 * cf_bank: switched part of C_F, on in high-gain mode
 
-.subckt cf_bank gate sel sel_b vss
+.subckt cf_bank gate sel vss
 
 * two identical 50 fF units
 * Bottom plates on the gate net, so their substrate load is one more piece of

@@ -16,7 +16,7 @@
 
 * blocks
 Xstage rfin lgin gate source drain vbias vcas byp vss lna_stage
-Xbank gate mode mode_b vss cf_bank
+Xbank gate mode vss cf_bank
 Xmirror iref vbias vbn vcas en en_b byp mode_b vdd vss bias_mirror
 Xbuffer drain rfout vbn vcas en_b vdd vddb vss lna_buffer
 Xctrl clk pd hg en en_b byp mode mode_b vdd vss lna_ctrl

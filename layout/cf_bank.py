@@ -168,12 +168,6 @@ def draw(folder):
     # joins the first source strip's met2, which has its own via1 to the ring
     rect(block, "met2", drop_x, ring[1], ring[0] + 0.6, ring[3])
 
-    # sel_b is no longer used inside the bank, but keeps its pin so that the
-    # level above is unchanged
-    sel_b_pin = (drop_x - 1.4, bus_y, drop_x - 1.0, bus_y + 0.4)
-    rect(block, "met2", *sel_b_pin)
-    label(block, "sel_b", "met2", centre(sel_b_pin), bus_y + 0.2)
-
     # near ends down to a landing above each top plate
     for net in ("n1", "n2"):
         near = chains[net][0]

@@ -235,8 +235,7 @@ def bank_deck(header, netlist, op):
 {header_lines(header, netlist)}
 Vg gate 0 dc {op["gate"]} ac 1
 Vsel sel 0 {op["mode"]}
-Vselb sel_b 0 {op["mode_b"]}
-Xbank gate sel sel_b 0 cf_bank
+Xbank gate sel 0 cf_bank
 
 .control
 ac lin 1 {F_CENTRE} {F_CENTRE}
@@ -305,7 +304,7 @@ Vmodeb mode_b 0 {op["mode_b"]}
 Iprobe 0 vbias dc 0 ac 1
 Xmirror iref vbias vbn vcas en en_b byp mode_b vdd 0 bias_mirror
 Xstage 0 0 gate 0 vdd vbias vcas byp 0 lna_stage
-Xbank gate mode mode_b 0 cf_bank
+Xbank gate mode 0 cf_bank
 Xbuffer vdd out vbn vcas en_b vdd vdd 0 lna_buffer
 Rl out 0 50
 .nodeset v(vbn)=0.7 v(vbias)=0.7 v(gate)=0.7 v(vcas)=1.05 v(xmirror.ref)=0.3 v(iref)=0.75
