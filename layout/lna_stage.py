@@ -307,11 +307,12 @@ def draw(folder):
 
     # fixed C_F left of the gate spine, mirrored so that its plate contact faces away
     cap = devices["stage_cf"]
-    _, plate, _, capm = mim_parts(cap)
+    _, plate, contact, capm = mim_parts(cap)
     cf_axis = left_spine[0] - CAPM_CLEAR + capm[0]
     block.add(gdstk.Reference(cap, (cf_axis, bottom), rotation=math.pi, x_reflection=True))
     cf_metal = mirrored(shapes(cap, "met3")[0], cf_axis, bottom)
     cf_plate = mirrored(plate, cf_axis, bottom)
+    cf_contact = mirrored(contact, cf_axis, bottom)
 
     # gate port: C_F's top plate joined to the spine's foot on met4
     foot = (cf_plate[2] - 0.5, bottom, left_spine[1], bus[1] - 0.2)
@@ -331,6 +332,10 @@ def draw(folder):
     stack(block, "met1", "met3", *tab)
     rect(block, "met3", cf_metal[2] - 0.6, cf_metal[3] - 0.6, cf_metal[2], tab[3])
     rect(block, "met1", tab[0], ring_bottom[1], ring_bottom[0] + 0.3, ring_bottom[3])
+
+    # second vss pin, C_F's bottom-plate contact down to the block's edge
+    cf_pin = rect(block, "met4", cf_contact[0], bottom, cf_contact[2], cf_contact[3])
+    label(block, "vss", "met4", centre(cf_pin), bottom + 0.5)
 
     # DC block Cb, two units stacked on the left
     cb = devices["stage_cb"]
