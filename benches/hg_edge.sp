@@ -33,7 +33,16 @@ Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 .options klu
 
 * awake operating point of the new mode, for the final AC run
+* The mode registers' hints follow hg_rising, so they take braces, which
+* stop ngspice on a missing node: this bench runs only where the kit cells
+* keep the '#' in their internal names.
 .include benches/nodesets.spice
+.nodeset v(xdut.xctrl.xhg_sync_0.a_1108_47#)={mode_level}
+.nodeset v(xdut.xctrl.xhg_sync_0.a_1283_21#)={vdd-mode_level}
+.nodeset v(xdut.xctrl.xhg_sync_1.a_1108_47#)={mode_level}
+.nodeset v(xdut.xctrl.xhg_sync_1.a_1283_21#)={vdd-mode_level}
+.nodeset v(xdut.xctrl.xmode_held.a_1108_47#)={mode_level}
+.nodeset v(xdut.xctrl.xmode_held.a_1283_21#)={vdd-mode_level}
 
 * sequencer one gated edge before the release, in the old mode
 * The transient starts with the restart and wake synchronisers through, armed,

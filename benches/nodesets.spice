@@ -19,8 +19,9 @@
 * an AC run has no clock edge that would arm it. Without hints on every
 * register, Newton failed under KLU at ss_hot, and the gmin stepping that
 * followed dropped the nodesets. The count holds 12 once released. An
-* unknown node with a value in braces stops ngspice, so the registers that
-* hold the mode get no copy without the '#'.
+* unknown node with a value in braces stops ngspice in either naming, so the
+* registers that hold the mode take literal levels from nodesets_hg.spice or
+* nodesets_lp.spice, which the deck includes beside this file.
 .nodeset v(xdut.xctrl.armed)=0
 .nodeset v(xdut.xctrl.xarmed.a_1108_47#)=0
 .nodeset v(xdut.xctrl.xarmed.a_1283_21#)=1.6
@@ -40,12 +41,6 @@
 .nodeset v(xdut.xctrl.xcount_2.a_1283_21#)=0
 .nodeset v(xdut.xctrl.xcount_3.a_1108_47#)=1.6
 .nodeset v(xdut.xctrl.xcount_3.a_1283_21#)=0
-.nodeset v(xdut.xctrl.xhg_sync_0.a_1108_47#)={mode_level}
-.nodeset v(xdut.xctrl.xhg_sync_0.a_1283_21#)={vdd-mode_level}
-.nodeset v(xdut.xctrl.xhg_sync_1.a_1108_47#)={mode_level}
-.nodeset v(xdut.xctrl.xhg_sync_1.a_1283_21#)={vdd-mode_level}
-.nodeset v(xdut.xctrl.xmode_held.a_1108_47#)={mode_level}
-.nodeset v(xdut.xctrl.xmode_held.a_1283_21#)={vdd-mode_level}
 * the same where the kit cells come extracted
 .nodeset v(xdut.xctrl.xarmed.a_1108_47)=0
 .nodeset v(xdut.xctrl.xarmed.a_1283_21)=1.6

@@ -26,6 +26,7 @@ Rl rfout 0 50
 Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 
 .include benches/nodesets.spice
+.include benches/nodesets_hg.spice
 
 .control
 save i(vpd) i(vhg) i(vclk) v(pd)

@@ -28,6 +28,7 @@ Xpackage vdd vdd_ip vss_ip bench_package
 Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip siewake
 
 .include benches/nodesets.spice
+.include benches/nodesets_hg.spice
 
 .control
 save v(rfout) v(xdut.byp)

@@ -30,6 +30,7 @@ Rl rfout 0 50
 Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 
 .include benches/nodesets.spice
+.include benches/nodesets_hg.spice
 
 * The tones' common period is 100 ns. The first 100 ns let the coupling
 * capacitors and the bias settle, and the last 200 ns are analysed.

@@ -14,6 +14,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "ip", "siewake.spice")
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 NODESETS = os.path.join(ROOT, "benches", "nodesets.spice")
+MODE_NODESETS = {True: os.path.join(ROOT, "benches", "nodesets_hg.spice"),
+                 False: os.path.join(ROOT, "benches", "nodesets_lp.spice")}
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -169,6 +171,7 @@ Rs2 rfout 0 50 noisy=0
 Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
 
 .include "{NODESETS}"
+.include "{MODE_NODESETS[mode_level > 0]}"
 
 .control
 save {probes} v(xdut.byp) v(rfout) v(rfin) i(vddb) i(viref)
