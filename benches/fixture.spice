@@ -19,11 +19,13 @@ XMout out diode vsup vsup sky130_fd_pr__pfet_01v8 w=10 l=1
 .ends bench_iref
 
 * package
-* Bond wires on the IP's vdd and vss pins, none unless a run sets them. Bench
+* Bond wires on the IP's vdd, vss and vssb pins, none unless a run sets them.
+* Each ground pin has its own wire of l_pkg_vss. vddb stays ideal. Bench
 * supplies, drivers and both 50 ohm ports return to the bench ground outside
 * the package.
 .param l_pkg_vdd=0 l_pkg_vss=0
-.subckt bench_package vdd vdd_ip vss_ip
+.subckt bench_package vdd vdd_ip vss_ip vssb_ip
 Lvdd vdd vdd_ip {l_pkg_vdd}
 Lvss vss_ip 0 {l_pkg_vss}
+Lvssb vssb_ip 0 {l_pkg_vss}
 .ends bench_package

@@ -28,7 +28,7 @@ Vs s 0 dc 0 ac 1 sin(0 6.3246m 2.44G)
 Rs s rfin 50
 Rl rfout 0 50
 
-Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
+Xdut rfin rfout iref pd hg clk vdd vddb 0 0 siewake
 
 .options klu
 

@@ -23,7 +23,7 @@ Xdrive_clk clk_in clk vbench 0 bench_drive
 
 Rs rfin 0 50
 Rl rfout 0 50
-Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
+Xdut rfin rfout iref pd hg clk vdd vddb 0 0 siewake
 
 .include benches/nodesets.spice
 .include benches/nodesets_hg.spice

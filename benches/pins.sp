@@ -23,7 +23,7 @@ Rclk clk_in clk 100 noisy=0
 Rs rfin 0 50
 Rl rfout 0 50
 
-Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
+Xdut rfin rfout iref pd hg clk vdd vddb 0 0 siewake
 
 .include benches/nodesets.spice
 .include benches/nodesets_hg.spice

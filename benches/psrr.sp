@@ -24,8 +24,8 @@ Vs s 0 dc 0 ac 0
 Rs s rfin 50
 Rl rfout 0 50
 
-Xpackage vdd vdd_ip vss_ip bench_package
-Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip siewake
+Xpackage vdd vdd_ip vss_ip vssb_ip bench_package
+Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip vssb_ip siewake
 
 .include benches/nodesets.spice
 .include benches/nodesets_hg.spice

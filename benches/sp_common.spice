@@ -24,8 +24,8 @@ Rs1 s1 rfin 50 noisy=0
 Vs2 s2 0 dc 0 ac 0
 Rs2 s2 rfout 50 noisy=0
 
-Xpackage vdd vdd_ip vss_ip bench_package
-Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip siewake
+Xpackage vdd vdd_ip vss_ip vssb_ip bench_package
+Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip vssb_ip siewake
 
 .include benches/nodesets.spice
 

@@ -28,8 +28,8 @@ Viref iref_src iref 0
 Rs rfin 0 50
 Rl rfout 0 50
 
-Xpackage vdd vdd_ip vss_ip bench_package
-Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip siewake
+Xpackage vdd vdd_ip vss_ip vssb_ip bench_package
+Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip vssb_ip siewake
 
 * KLU prints the same figures as the default solver at every corner, faster
 .options klu

@@ -25,8 +25,8 @@ Vs s 0 dc 0 ac 1 sin(0 6.3246m 2.44G)
 Rs s rfin 50
 Rl rfout 0 50
 
-Xpackage vdd vdd_ip vss_ip bench_package
-Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip siewake
+Xpackage vdd vdd_ip vss_ip vssb_ip bench_package
+Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip vssb_ip siewake
 
 * KLU gives the same waveform as the default solver and saves about a sixth
 * of the run. It stays out of the AC benches because it breaks .noise.

@@ -27,7 +27,7 @@ Vtone2 s s1 dc 0 sin(0 {emf} 2.45G)
 Rs s rfin 50
 Rl rfout 0 50
 
-Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
+Xdut rfin rfout iref pd hg clk vdd vddb 0 0 siewake
 
 .include benches/nodesets.spice
 .include benches/nodesets_hg.spice

@@ -12,13 +12,13 @@
 .param l_source_route=0.2n
 .param coil_q=10 two_pi=6.283185307
 
-.subckt siewake rfin rfout iref pd hg clk vdd vddb vss
+.subckt siewake rfin rfout iref pd hg clk vdd vddb vss vssb
 
 * blocks
 Xstage rfin lgin gate source drain vbias vcas byp vss lna_stage
 Xbank gate mode vss cf_bank
 Xmirror iref vbias vbn vcas en en_b byp mode_b vdd vss bias_mirror
-Xbuffer drain rfout vbn vcas en_b vdd vddb vss lna_buffer
+Xbuffer drain rfout vbn vcas en_b vdd vddb vss vssb lna_buffer
 Xctrl clk pd hg en en_b byp mode mode_b vdd vss lna_ctrl
 
 * gate coil Lg
@@ -56,7 +56,7 @@ Cw_source source vss {wire_stage*15f}
 Cw_drain drain vss {wire_stage*15f}
 Cw_vcas_bias vbias vss {wire_mirror*10f + wire_stage*5f}
 Cw_vbn vbn vss {wire_mirror*15f}
-Cw_buffer_out rfout vss {wire_buffer*20f}
+Cw_buffer_out rfout vssb {wire_buffer*20f}
 Cw_buffer_in drain vss {wire_buffer*10f}
 
 * wiring between blocks and to the coils, kept in every extracted run

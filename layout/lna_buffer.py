@@ -17,8 +17,8 @@ DEVICES = {
     "buffer_rcas": ("sky130_fd_pr__res_high_po_0p35", {"l": 10.5, "guard": 0}),
     "buffer_ccas": ("sky130_fd_pr__cap_mim_m3_1", {"w": 22.4, "l": 22.4}),
     "buffer_cout": ("sky130_fd_pr__cap_mim_m3_1", {"w": 23.65, "l": 23.65, "nx": 2, "ny": 2}),
-    "buffer_decap": ("sky130_fd_pr__nfet_01v8", {"w": 5.0, "l": 2.0, "nf": 20, **GUARD}),
-    "buffer_decap_stacked": ("sky130_fd_pr__nfet_01v8", {"w": 5.0, "l": 2.0, "nf": 20, "guard": 1}),
+    "buffer_decap": ("sky130_fd_pr__pfet_01v8", {"w": 5.0, "l": 2.0, "nf": 20, **GUARD}),
+    "buffer_decap_stacked": ("sky130_fd_pr__pfet_01v8", {"w": 5.0, "l": 2.0, "nf": 20, "guard": 1}),
     "buffer_decap_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 21.0, "l": 21.0, "nx": 2, "ny": 3}),
     "buffer_damp": ("sky130_fd_pr__res_generic_po", {"w": 26.5, "l": 1.65, "guard": 0}),
     "buffer_rgate": ("sky130_fd_pr__res_generic_po", {"w": 4.0, "l": 1.65, "guard": 0}),
@@ -29,7 +29,7 @@ DECAP_ROWS = 12
 ROW_GAP = 1.2
 
 # left channel: one met3 column a net
-COLUMNS = ["vss", "vbn", "sink", "cascode_gate", "source", "follower_gate", "in", "supply", "en_b", "vddb"]
+COLUMNS = ["vssb", "vbn", "sink", "cascode_gate", "source", "follower_gate", "in", "supply", "en_b", "vddb"]
 COLUMN_W = 0.6
 COLUMN_PITCH = 1.1
 COLUMN_START = -1.5
@@ -96,7 +96,7 @@ def gate_straps(block, row, gates, x_end):
 
 
 def tie_dummies(block, row, gates):
-    """Each dummy's gate pad to its own strip, which is vss."""
+    """Each dummy's gate pad to its own strip, which is vssb."""
     half = len(gates) // 2
     for finger, net in enumerate(gates):
         if net == "gate":
@@ -180,24 +180,24 @@ def draw(folder):
         sink_rows.append(row_of(block, devices, name, 0, index * pitch, 2.5))
     strips = len(sink_rows[0].strips)
     fingers = len(sink_rows[0].fingers)
-    sink_strips = ["vss" if i <= 2 or i >= strips - 3 or i % 2 == 0 else "sink" for i in range(strips)]
-    sink_gates = ["vss" if f < 2 or f >= fingers - 2 else "gate" for f in range(fingers)]
+    sink_strips = ["vssb" if i <= 2 or i >= strips - 3 or i % 2 == 0 else "sink" for i in range(strips)]
+    sink_gates = ["vssb" if f < 2 or f >= fingers - 2 else "gate" for f in range(fingers)]
     for row in sink_rows:
         low, high = BANDS[2.5]
-        bar = strip_bar(block, row, sink_strips, "vss", low, row.diff[1], column_x("vss")[0])
-        wiring.reach(block, "vss", bar[1], bar[3])
+        bar = strip_bar(block, row, sink_strips, "vssb", low, row.diff[1], column_x("vssb")[0])
+        wiring.reach(block, "vssb", bar[1], bar[3])
         bar = strip_bar(block, row, sink_strips, "sink", high, row.diff[1], column_x("sink")[0])
         wiring.reach(block, "sink", bar[1], bar[3])
         tie_dummies(block, row, sink_gates)
         for low_strap, high_strap in gate_straps(block, row, sink_gates, column_x("vbn")[0]):
             wiring.reach(block, "vbn", low_strap, high_strap)
-    ring_to_column(block, wiring, lowest_ring(sink_rows[0]), "vss")
+    ring_to_column(block, wiring, lowest_ring(sink_rows[0]), "vssb")
     y = sink_rows[-1].bounds[3] + ROW_GAP
 
     # cascode, follower and header, each in its own ring
     plan = [
-        ("buffer_cascode", ("sink", "source"), "cascode_gate", "vss"),
-        ("buffer_follower", ("source", "supply"), "follower_gate", "vss"),
+        ("buffer_cascode", ("sink", "source"), "cascode_gate", "vssb"),
+        ("buffer_follower", ("source", "supply"), "follower_gate", "vssb"),
         ("buffer_header", ("vddb", "supply"), "en_b", "vddb"),
     ]
     rows = {}
@@ -301,13 +301,13 @@ def draw(folder):
     wiring.reach(block, "cascode_gate", middle - 0.5, middle + 0.5)
     via(block, "via3", gate_x[0], middle - 0.5, gate_x[1], middle + 0.5)
     rect(block, "met4", gate_x[0], middle - 0.5, ccas_plate[0] + 1.0, middle + 0.5)
-    # vss over the top, down onto the column
-    vss_x = column_x("vss")
+    # vssb over the top, down onto the column
+    vss_x = column_x("vssb")
     link = (ccas_top + 0.6, ccas_top + 1.4)
     rect(block, "met4", ccas_contact[0], ccas_contact[1], ccas_contact[2], link[1])
     rect(block, "met4", vss_x[0], link[0], ccas_contact[2], link[1])
     via(block, "via3", vss_x[0], link[0], vss_x[1], link[1])
-    wiring.reach(block, "vss", link[0], link[1])
+    wiring.reach(block, "vssb", link[0], link[1])
 
     rcas = devices["buffer_rcas"]
     rcas_pads = shapes(rcas, "met1")
@@ -354,25 +354,21 @@ def draw(folder):
         decap_rows.append(GateRow(devices[name], (decap_x, index * decap_pitch), 5.0))
     spans = {"vss": [], "decoupling": []}
     for row in decap_rows:
-        nets = ["vss"] * len(row.strips)
-        bar = strip_bar(block, row, nets, "vss", (1.8, 3.2), row.diff[1], local_vss[0])
-        via(block, "via2", local_vss[0], bar[1], local_vss[1], bar[3])
-        spans["vss"] += [bar[1], bar[3]]
-        for low_strap, high_strap in decap_straps(block, row, local_dec[0]):
-            via(block, "via2", local_dec[0], low_strap, local_dec[1], high_strap)
-            spans["decoupling"] += [low_strap, high_strap]
-    ring = lowest_ring(decap_rows[0])
-    rect(block, "met1", local_vss[0], ring[1] - 0.75, ring[0] + 0.3, ring[3])
-    stack(block, "met1", "met2", local_vss[0], ring[1] - 0.75, local_vss[1], ring[1] - 0.2)
-    via(block, "via2", local_vss[0], ring[1] - 0.75, local_vss[1], ring[1] - 0.2)
-    spans["vss"] += [ring[1] - 0.75]
+        nets = ["decoupling"] * len(row.strips)
+        bar = strip_bar(block, row, nets, "decoupling", (1.8, 3.2), row.diff[1], local_dec[0])
+        via(block, "via2", local_dec[0], bar[1], local_dec[1], bar[3])
+        spans["decoupling"] += [bar[1], bar[3]]
+        for low_strap, high_strap in decap_straps(block, row, local_vss[0]):
+            via(block, "via2", local_vss[0], low_strap, local_vss[1], high_strap)
+            spans["vss"] += [low_strap, high_strap]
 
-    # vss bus under everything, from the channel to the decoupling
-    bus = (min(spans["vss"]) - 1.6, min(spans["vss"]) - 1.0)
-    rect(block, "met2", vss_x[0], bus[0], local_vss[1], bus[1])
-    via(block, "via2", local_vss[0], bus[0], local_vss[1], bus[1])
-    wiring.reach(block, "vss", bus[0], bus[1])
-    spans["vss"] += [bus[0]]
+    # n-well ring on the decoupling node with the diffusions, so that vss
+    # touches no tap and the substrate under the buffer stays vssb's
+    ring = lowest_ring(decap_rows[0])
+    rect(block, "met1", local_dec[0], ring[1] - 0.75, ring[0] + 0.3, ring[3])
+    stack(block, "met1", "met2", local_dec[0], ring[1] - 0.75, local_dec[1], ring[1] - 0.2)
+    via(block, "via2", local_dec[0], ring[1] - 0.75, local_dec[1], ring[1] - 0.2)
+    spans["decoupling"] += [ring[1] - 0.75]
 
     # MIM array over the rows
     mim = devices["buffer_decap_mim"]
@@ -412,6 +408,7 @@ def draw(folder):
     label(block, "vdd", "met1", centre(upper), (upper[1] + upper[3]) / 2)
     for net, (x0, x1) in (("vss", local_vss), ("decoupling", local_dec)):
         rect(block, "met3", x0, min(spans[net]), x1, max(spans[net]))
+    label(block, "vss", "met3", sum(local_vss) / 2, min(spans["vss"]) + 0.5)
 
-    wiring.draw(block, link[1], ["vss", "vbn", "in", "en_b", "vddb"])
+    wiring.draw(block, link[1], ["vssb", "vbn", "in", "en_b", "vddb"])
     return block, cells

@@ -168,7 +168,7 @@ Viref iref_source iref 0
 Vs1 s1 0 dc 0 ac 1
 Rs1 s1 rfin 50 noisy=0
 Rs2 rfout 0 50 noisy=0
-Xdut rfin rfout iref pd hg clk vdd vddb 0 siewake
+Xdut rfin rfout iref pd hg clk vdd vddb 0 0 siewake
 
 .include "{NODESETS}"
 .include "{MODE_NODESETS[mode_level > 0]}"
