@@ -66,17 +66,19 @@ XMsink4 sink vbn vssb vssb sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
 XMsink5 sink vbn vssb vssb sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
 + ad=16.5 as=17.325 pd=113.2 ps=118.86 sa=1.27 sb=1.27 sd=0.33
 
-* supply decoupling, vdd to vss, 24.6 pF at tt
+* supply decoupling, vdd to vss, 23.6 pF at tt
 * The tank returns to vdd, so vdd must be an AC ground inside the IP. Twelve
-* rows of pfet gate (19 pF) under six MIM units, all behind a 3 ohm damping
+* rows of pfet gate under six MIM units, all behind a 4.5 ohm damping
 * resistor: without it the decoupling and 1.5 nH of package ring near 0.8 GHz,
 * and the bounce on M1's source gives the input a negative real part (mu
-* below -1). The pfets sit in their own n-well on the decoupling node with
+* below -1). The resistor's real part also moves S21 with the package: 3 ohm
+* gave -0.46 dB at ss_hot, 4.5 ohm -0.33 dB there and +0.20 dB at ff_cold.
+* The pfets sit in their own n-well on the decoupling node with
 * their gates on vss, so vss touches no substrate tap in this block. An nfet
 * decoupling on the buffer's substrate put its channel's depletion
 * capacitance, several pF, from vss to vssb. The kit's models carry no gate
 * tunnelling (igcmod = 0), so no run shows the gates' leakage.
-XRdamp vdd decoupling sky130_fd_pr__res_generic_po w=26.5 l=1.65
+XRdamp vdd decoupling sky130_fd_pr__res_generic_po w=17.7 l=1.65
 XMdec1 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
 + ad=14.5 as=15.95 pd=105.8 ps=116.38
 XMdec2 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
