@@ -18,6 +18,14 @@ specification and the plan, who again built a copy of its own (Q1 to Q5).
 The sequencer's drivers and the model changed the plan once more, and a fresh
 reader with only the specification and the plan worked its cases by hand and
 with the kit's Liberty and single-device runs (T1 to T6).
+The drawn core was then run from a clean clone and read side by side for its
+layout and extraction, its circuit off the nominal bench, and its model, logic
+and documents (D1 to D13). The plan for the next work was reviewed by a reader
+who had no part in it, with a lumped phasor model of the tank and supply
+(G1 to G5; G1, G3 and G5 belong to the gain steps and are not built yet).
+The repairs of D1 to D13 gave the buffer its own ground and moved the supply
+decoupling, and the plan as built went to one more fresh reader with only the
+specification and the plan (V findings).
 
 The table keeps each finding with its failing case, its severity, the fix and
 what covers it now. The failing cases are as each reader found them. The
@@ -402,3 +410,151 @@ README gives the rows' figures and the run that made them.
        states, so any state releases, at most sixteen cycles late. Such a
        pulse moves en_b by about 0.3 V at most.
      - benches/pd_pulse.sp at tt, ss_cold and ff_hot in ``make records``.
+   * - D1
+     - An RC extraction of lna_stage put ss_hot NF at 4.52 dB against 3.87 dB
+       signed off (4.78 dB with 40 uA). Body ties +0.22 dB (64 to 79 ohm from
+       each M1 row to vss), gate +0.17 dB (about 5 ohm), source +0.09 dB, mid
+       +0.05 dB. The source metal cut M1's current by 4%.
+     - high
+     - Ring strapped in met1 on every side (4.7 ohm on average from a row to
+       a vss pin), vss pins beside M1's source and C_F, every finger contacted
+       at both ends (gate 2.71 ohm, over the 1 ohm budget after three
+       drawings), source metal 0.54 ohm (budget 0.45 ohm), 39 ohm under each
+       mirror unit, Lg re-centred to 7.5 nH on the RC netlist. In lna_stage's
+       own configuration at ss_hot, NF reads 4.14 dB with RC extraction and
+       3.68 dB with capacitance only, same layout (``signoff sim
+       signoff/lna_stage.toml sp_hg --corner ss_hot``, with and without ``-D
+       parasitics=c``), so resistance adds 0.46 dB against the plan's 0.2 dB.
+       doc/failures.rst keeps the attempts.
+     - signoff/lna_stage.toml and signoff/cf_bank.toml with parasitics = "rc":
+       rows nf_hg_budget (4.2 dB) and nf_hg_iref_low (4.5 dB at 40 uA) at
+       every corner, and the locked rows, in CI.
+   * - D2
+     - The all-source dummy carried as = 75.5 um2 and ps = 520 um, the whole
+       source net, while every finger carried its share (143 um2 against 75.5
+       drawn). Without it, ss_hot S11 moved from -16.2 to -15.4 dB.
+     - medium
+     - Every dummy's outer strip and gate on vss, with the inner dummies in
+       the schematic. Summed per net from the extracted netlists, AD plus AS
+       of M1's source is 62.70 um2 and PD plus PS 430.2 um, equal to the
+       schematic, and mid, drain, the mirror's ref and vbn, the bank's drains
+       and the buffer's source, sink and supply agree within 0.2 um2
+       (extracted netlists of ``signoff sim signoff/siewake.toml sp_hg
+       --corner ff_cold``, read by a short script that is not committed).
+     - LVS of every drawn block in CI. The per-net sum is not a CI check.
+   * - D3
+     - The w = 10 um bank switch had 75 ohm on at 1.8 V, not the 40 ohm of its
+       comment, Q 10.5 at ss_hot (0.18 dB of NF), and 22 fF off extracted.
+     - medium
+     - 22.5 um in six 3.75 um fingers, about 28 ohm at tt, a Q near 45 against
+       the unit, comment corrected. C_F was re-centred on the RC netlist.
+     - cf_bank's own configuration with RC extraction, rows nf_hg_budget and
+       nf_hg_iref_low at every corner and the locked S11 row, in CI.
+   * - D4
+     - The stress stand-in left out the supply bench, where the stage and sink
+       currents are judged, and the MIM row gave net-pair totals.
+     - medium
+     - The row gives the MIM artefacts measured per MIM (124 fF across Cb,
+       82 fF across the cascode decoupling, 2 fF on C_F and each bank unit,
+       125 fF across the mirror's Cf), and the stand-in runs sp_hg, sp_lp and
+       supply on the schematics.
+     - .ci/run's ``signoff sim ... sp_hg sp_lp supply --schematic`` at every
+       corner, and the two 'tool:' rows of signoff/pending.
+   * - D5
+     - The analog DRC leaves antenna rules aside and density runs only on
+       cells marked as finished tiles, and neither was stated.
+     - medium
+     - A 'tool:' row for antennas, and Magic's antennacheck of every drawn
+       block, flattened, stands in (no violation in any of the four). The
+       README says that density rules were not run.
+     - ``make antenna`` in CI, which fails on any violation or on a run that
+       does not finish (tests/test_antenna.py covers its reading).
+   * - D6
+     - Nothing decoupled vdd at RF. S21 rose by 1.2 dB for each nH on vdd, and
+       vdd to rfout read -3.0 dB at 2.44 GHz at tt.
+     - medium
+     - 23.6 pF of decoupling from vdd to vss in lna_buffer behind 4.5 ohm,
+       benches with l_pkg_vdd and l_pkg_vss, and supply rejection in the
+       datasheet. With one vss pin the package then raised S21 by 0.96 dB at
+       ff_cold, through the buffer's substrate current on the shared bond
+       wire, so the buffer got its own ground pin vssb and the decoupling
+       became pfets in their own n-well. Single runs of sp_hg on the extracted
+       core gave a shift of -0.33 dB at ss_hot and +0.20 dB at ff_cold.
+     - Rows s21_hg_package to s21_shift_lp_package at every corner in CI;
+       psrr bench (no row) for the datasheet; package transients in ``make
+       records``.
+   * - D7
+     - An hg edge 6 ns after the release switched the bank and the mirror at
+       once, byp returned 86 ns later, the bank's drains kicked the gate by
+       36 mV, and the output was still 3.8 dB off 500 ns after pd.
+     - medium
+     - Every hg edge sets byp at once through a mode-change gate, with no
+       clock, and clears the count until the synchronised hg catches up. The
+       bank's drains are pulled to vss in both states, so a mode change steps
+       no charge into the gate.
+     - hg_edge bench, rows hg_edge_settle (250 ns) and hg_edge_gap at every
+       corner, both directions; the logic bench over every phase of the
+       count, just after the release, and with no clock; in CI.
+   * - D8
+     - mu_min always fell at 0.1 GHz, where both ports face the DC blocks, so
+       1.009 said nothing about margin.
+     - low
+     - sp_post.py prints mu_min_rf, the least mu from 1 to 10 GHz, beside the
+       locked row's figure.
+     - Rows stability_rf_hg_package and stability_rf_lp_package (at least 1.2
+       with the package) at every corner, in CI.
+   * - D9
+     - Eleven of twelve small mutants of the model passed every test: every
+       IIP3 test set gm2 = 0, the NF test used lossless coils at 27 C, and
+       compression had no test.
+     - medium
+     - Tests of the gm2 terms against a closed form, of coil noise at finite Q
+       and at a temperature other than 27 C, and of compression.
+     - tests/test_model.py in ``make test``, in CI.
+   * - D10
+     - The model's S11 was never compared with the transistors', yet the C_F
+       window rested on it (-35.6 against -25.5 dB at tt, high-gain).
+     - medium
+     - The model solves the drain node with the gate and source, and an own
+       row holds its reflection coefficient at 2.44 GHz within 0.05 of the
+       transistors' in both modes.
+     - Row model_reflection at every corner, in CI.
+   * - D11
+     - The paper's term gave about 23 ohm of the 51 ohm real part at tt, and
+       eq. (7) as printed differed from the expansion of eq. (5) beyond what
+       a 6% test tolerance could see.
+     - low
+     - The real-part budget (the paper's term, the rest of the gate-source
+       coupling, Lg's loss) is in the datasheet and the coil comments, and
+       eq. (7) is tested against the form derived from eq. (5).
+     - tests/test_model.py; the datasheet's table from the model bench.
+   * - D12
+     - The README and the datasheet rounded one run's figures differently,
+       the release window read 391 to 438 ns where the logic gives 391 to
+       422 ns, and a P1dB worst case came from a crossing.
+     - low
+     - One results table, written into both documents by doc/tables.py from
+       one named CI run's values.csv, release window from the logic, and no
+       worst case taken from outside the five corners.
+     - tests/test_tables.py in ``make test``; the tables' note names the run.
+   * - D13
+     - Every route between blocks is an estimate with no floor plan.
+     - low
+     - Not fixed yet. The macro's floor plan will give the routes.
+     - None yet.
+   * - G2
+     - From the landed figures, 4.0 dB at 50 uA and 4.3 dB at 40 uA with
+       resistance were out of reach.
+     - high
+     - Per-net targets, rows of 4.2 dB at 50 uA and 4.5 dB at 40 uA in the
+       block's own configuration, M1's current and Lg named as levers. Lg went
+       to 7.5 nH, and M1's current stayed.
+     - lna_stage and cf_bank configurations, rows nf_hg_budget and
+       nf_hg_iref_low, in CI.
+   * - G4
+     - The new transients would have taken CI from 17 to 45 or 90 minutes.
+     - medium
+     - hg_edge starts awake with the count set near release and lasts about
+       400 ns, and the package runs on the AC benches in CI and on the
+       transients in ``make records``.
+     - The CI run's time, printed at its end.

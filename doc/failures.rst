@@ -117,6 +117,12 @@ Nodeset stopped ngspice on the extracted core
    unlabelled inner net of a drawn block gets a name from its position. The
    sequencer's latch nodesets now give plain numbers under both spellings,
    and every inner net that a bench names is labelled in the layout.
+   The same failure came back when every register of the released sequencer
+   got a hint and the registers that hold the mode took {mode_level}: every
+   run of the block configurations stopped. Those hints now come from
+   benches/nodesets_hg.spice or benches/nodesets_lp.spice, with plain levels
+   under both spellings, and only hg_edge, which runs on the kit's own cell
+   netlists alone, keeps braces.
 
 Guard ring corners of the kit's MOS generator
    With met1 asked on all four sides of its guard ring (viagl, viagr, viagt
@@ -213,3 +219,81 @@ Reset at time zero in Icarus
    the wake. The reset test assigns pd in an initial block, which the
    asynchronous reset sees, and says that it does not cover the declaration
    case.
+
+M1's gate resistance over its budget
+   The plan budgets at most 1 ohm from the gate pin to M1's fingers. Three
+   drawings of lna_stage, each finger contacted at both ends through a poly
+   bar and strapped in met2, read 2.96, 2.92 and 2.71 ohm from the RC
+   extraction. The poly bar and the finger's own poly between its two ends
+   set most of it, and a wider bar moves the gate route's capacitance to vss,
+   which the match then needs back. The 2.71 ohm drawing stands, and the noise
+   rows of lna_stage and cf_bank, which see it, are met.
+
+Source metal over its budget
+   The plan budgets 0.45 ohm from M1's sources to the Ls pin. Two drawings read
+   0.60 and 0.54 ohm (a met4 plate over nine met3 columns). The 0.54 ohm stands,
+   and each mirror unit carries 39 ohm, 72 times it, so that M1's current stays
+   put.
+
+NF added by resistance over its budget
+   The plan budgets 0.2 dB of NF at ss_hot for the stage's resistance. lna_stage's
+   own configuration read 4.14 dB with RC extraction against 3.68 dB with
+   capacitance only, same layout (``signoff sim signoff/lna_stage.toml sp_hg
+   --corner ss_hot``, with and without ``-D parasitics=c``), so resistance adds
+   0.46 dB, mostly in the gate and the body ties. The rows that hold NF with
+   resistance (4.2 dB, and 4.5 dB with 40 uA) are met. A wider M1 (176
+   fingers) lowered the gate's share but gave 4.75 dB and S11 of -10.4 dB at
+   ss_hot, because C_gs outgrew the match, and was dropped.
+
+One source resistor for the reference unit
+   A single 39 ohm resistor under the reference unit matched M1's source drop
+   in high-gain mode, but in low-power mode three units share iref and the
+   same drop needs 13 ohm, so M1's current moved with the mode. Each unit now
+   has its own 39 ohm and its own diffusion island, which holds in both modes.
+
+Bank drain kick at a mode change
+   The open bank switch's drain was pulled to the inverted select, so a mode
+   change stepped both drains by the supply and kicked the gate by 36 mV
+   through the unit capacitors, which the bias then recovered through Rb.
+   The drains are now pulled to vss in both states.
+
+Decoupling ringing with the package
+   The first decoupling, about 24 pF straight from vdd to vss, rang with
+   1.5 nH of package near 0.8 GHz, and the bounce on M1's source gave the
+   input a negative real part (mu below -1). A series resistor damps it. At
+   1.5 and 1 ohm mu fell below -1 again in a schematic run at ff_cold.
+
+One ground pin for the core and the buffer
+   With 0.5 nH on the one vss pin, high-gain S21 at ff_cold rose by 0.96 dB
+   against an ideal ground, against a 0.5 dB row. The follower takes its RF
+   current from vddb, and the share that its output node's junctions and
+   plates return to the substrate went back to the board through the same
+   bond wire as M1's source, so the output fed the input. A larger
+   decoupling (four times), a smaller damping resistor and feeding the tank
+   through the resistor each left 0.65 to 0.98 dB or made mu negative, and
+   returning Ls to the decoupling's bottom plate made mu -1.3 at 0.94 GHz
+   (schematic runs at ff_cold). The buffer now returns to its own pin vssb,
+   which its own 0.5 nH joins to the board, and the shift at ff_cold fell to
+   0.0 dB on the extracted core.
+
+nfet decoupling on the buffer's substrate
+   With the buffer on vssb, the decoupling's nfets sat on the buffer's
+   substrate, and their channels' depletion capacitance, several pF, tied
+   vss to vssb again. S21 then fell by 1.53 dB with the package at ff_cold.
+   The decoupling is now pfets in their own n-well on the decoupling node,
+   with their gates on vss, and vss touches no tap in lna_buffer.
+
+Damping resistor against the package shift
+   At 3 ohm the shift with the package read -0.46 dB at ss_hot and 0.0 dB at
+   ff_cold on the extracted core, at 2 ohm -0.56 dB at ss_hot and at 6 ohm
+   -0.20 dB. 4.5 ohm gives -0.33 dB at ss_hot and +0.20 dB at ff_cold in
+   high-gain mode, and -0.19 and +0.30 dB in low-power mode.
+
+
+hg_edge's final operating point at ss_hot
+   The AC run that gives hg_edge its settled level found byp set at ss_hot.
+   Newton failed under KLU, and the gmin stepping that followed dropped the
+   nodesets of the released sequencer. Every register of the released state
+   now has a hint, the bench resets before its final operating point so that
+   it starts afresh from them, and that operating point runs on the Sparse
+   solver, where Newton keeps them.

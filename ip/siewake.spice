@@ -23,12 +23,16 @@ Xctrl clk pd hg en en_b byp mode mode_b vdd vss lna_ctrl
 
 * gate coil Lg
 * Resonates the gate capacitance with Cb near 2.44 GHz in high-gain mode.
+* Of the input's 50 ohm, eq. (6) of the reference gives only about 23 ohm at
+* tt. This coil's loss adds about 13 ohm, and M1's gate-to-source coupling
+* in the drawn stage most of the remaining 17 ohm.
 Lg lgin lg_mid {lg}
 Rlg lg_mid gate {two_pi*f_design*lg/coil_q}
 
 * source coil Ls
 * Sets g_m*Ls/C_gs near 300 ohm, which C_F divides down to the match, together
-* with the route's inductance below.
+* with the route's inductance below. That divided term is only part of the
+* real part, as the gate coil's note says.
 Ls source_pad ls_mid {ls}
 Rls ls_mid vss {two_pi*f_design*ls/coil_q}
 
