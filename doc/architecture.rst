@@ -182,10 +182,10 @@ The drawn gate comb and the met1 ring beside it already put about 70 fF from
 the gate to vss, so the fixed C_F is a 2.9 um unit of about 20 fF, and Lg was
 re-centred to 7.5 nH on the RC extraction (*changed*: 8.5 nH with a 50 fF
 unit on the capacitance-only extraction). The input's real part at tt is made
-of three parts in high-gain mode, about 23 ohm from the paper's term
-g_m*L_s/C_gs divided by (1 + C_F/C_gs)^2, 13 ohm from Lg's loss and about
+of three parts in high-gain mode, about 21 ohm from the paper's term
+g_m*L_s/C_gs divided by (1 + C_F/C_gs)^2, 11.5 ohm from Lg's loss and about
 17 ohm from the rest, mostly M1's gate-to-source coupling in the layout. The
-datasheet gives this budget from the model.
+datasheet gives this budget from the model at every corner.
 
 Nothing is self-biased. The mirror and the follower's sink take their bias
 from iref, so there is no start-up to show. The stability factor mu is held

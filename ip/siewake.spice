@@ -23,9 +23,9 @@ Xctrl clk pd hg en en_b byp mode mode_b vdd vss lna_ctrl
 
 * gate coil Lg
 * Resonates the gate capacitance with Cb near 2.44 GHz in high-gain mode.
-* Of the input's 50 ohm, eq. (6) of the reference gives only about 23 ohm at
-* tt. This coil's loss adds about 13 ohm, and M1's gate-to-source coupling
-* in the drawn stage most of the remaining 17 ohm.
+* Of the input's 50 ohm, eq. (6) of the reference gives only about 21 ohm at
+* tt in high-gain mode. This coil's loss adds 11.5 ohm, and M1's
+* gate-to-source coupling in the drawn stage most of the remaining 17 ohm.
 Lg lgin lg_mid {lg}
 Rlg lg_mid gate {two_pi*f_design*lg/coil_q}
 
@@ -60,7 +60,7 @@ Cw_source source vss {wire_stage*15f}
 Cw_drain drain vss {wire_stage*15f}
 Cw_vcas_bias vbias vss {wire_mirror*10f + wire_stage*5f}
 Cw_vbn vbn vss {wire_mirror*15f}
-Cw_buffer_out rfout vssb {wire_buffer*20f}
+Cw_buffer_out rfout vss {wire_buffer*20f}
 Cw_buffer_in drain vss {wire_buffer*10f}
 
 * wiring between blocks and to the coils, kept in every extracted run

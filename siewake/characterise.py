@@ -255,7 +255,7 @@ Vc vcas 0 {op["vcas"]}
 Venb en_b 0 0
 Vdd vdd 0 {{vdd}}
 Vddb vddb 0 {{vdd}}
-Xbuffer in out vbn vcas en_b vdd vddb 0 lna_buffer
+Xbuffer in out vbn vcas en_b vdd vddb 0 0 lna_buffer
 Rl out 0 50 noisy=0
 Cwire out 0 {c_out}
 """
@@ -308,7 +308,7 @@ Iprobe 0 vbias dc 0 ac 1
 Xmirror iref vbias vbn vcas en en_b byp mode_b vdd 0 bias_mirror
 Xstage 0 0 gate 0 vdd vbias vcas byp 0 lna_stage
 Xbank gate mode 0 cf_bank
-Xbuffer vdd out vbn vcas en_b vdd vdd 0 lna_buffer
+Xbuffer vdd out vbn vcas en_b vdd vdd 0 0 lna_buffer
 Rl out 0 50
 .nodeset v(vbn)=0.7 v(vbias)=0.7 v(gate)=0.7 v(vcas)=1.05 v(xmirror.ref)=0.3 v(iref)=0.75
 
