@@ -53,7 +53,7 @@ Blocks
    * - lna_buffer
      - nfet_01v8 follower (200 um) behind a 20 ohm gate resistor, on vddb
        through a pfet header (300 um, L = 0.25 um) opened by ``en_b``, sink of
-       200 mirror units in five rows of 40 on the unfiltered vbn under a
+       100 mirror units (200 fingers in five rows of 40) on the unfiltered vbn under a
        cascode on ``vcas``, 4.4 pF output coupling, clamp of the follower's
        source on ``en_b``, all on their own ground pin ``vssb``. The IP's
        supply decoupling, 23.6 pF from vdd to vss behind 4.5 ohm, sits in
@@ -256,8 +256,18 @@ The AC benches take a package as parameters: l_pkg_vdd in series with vdd and
 l_pkg_vss in series with each of vss and vssb, 0 by default. vddb has none.
 The package rows run sp_hg and sp_lp at every corner with 1 nH and 0.5 nH,
 hold every limit of the specification there, hold S21 within 0.5 dB of the
-same run with the package shorted, and hold mu from 1 to 10 GHz at 1.2. The
-wake and supply transients with the package run in ``make records``.
+same run with the package shorted, hold mu at 1 from 0.1 to 10 GHz, which
+covers the decoupling's resonance near 0.85 GHz, and hold mu from 1 to 10 GHz
+at 1.2. The wake and supply transients with the package run in ``make
+records``.
+
+The follower's header takes its gate from en_b, which lives on vdd, while its
+source sits on vddb. In power-down vddb must therefore stay within 0.2 V above
+vdd, or the header leaks: a single-device run of the header at ff, 85 C with
+vddb at 1.98 V gave 60 nA with vdd at 1.80 V and 1.9 uA with vdd at 1.62 V.
+vddb has no decoupling to vssb and no package inductance in the benches. With
+1 nH on vddb a lumped copy of the buffer lost its stability margin near
+5 GHz, so a package wire on vddb needs that decoupling first.
 
 Sequencer
 ---------

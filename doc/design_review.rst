@@ -25,7 +25,9 @@ who had no part in it, with a lumped phasor model of the tank and supply
 (G1 to G5; G1, G3 and G5 belong to the gain steps and are not built yet).
 The repairs of D1 to D13 gave the buffer its own ground and moved the supply
 decoupling, and the plan as built went to one more fresh reader with only the
-specification and the plan (V findings).
+specification and the plan, who built lumped copies of the buffer, the package
+and the bias from the plan's sizes and ran them with the kit's devices
+(V1 to V7).
 
 The table keeps each finding with its failing case, its severity, the fix and
 what covers it now. The failing cases are as each reader found them. The
@@ -558,3 +560,67 @@ README gives the rows' figures and the run that made them.
        400 ns, and the package runs on the AC benches in CI and on the
        transients in ``make records``.
      - The CI run's time, printed at its end.
+   * - V1
+     - vddb has no package wire in the benches and no decoupling to vssb. In
+       the reader's lumped copy at ff, -40 C with 1 nH on vdd and 0.5 nH on
+       each ground, mu from 1 to 10 GHz was 1.16 with vddb ideal, and 0.23 at
+       5.3 GHz with 1 nH on vddb, where S21 rose by 1.4 dB. 10 pF behind
+       4.5 ohm from vddb to vssb brought S21 back within 0.07 dB but left mu
+       at 0.81 near 7 GHz.
+     - high
+     - Not fixed. The package rows cover vdd and the two grounds, as the
+       plan's budget asks, and the datasheet and the architecture say that
+       vddb needs its own decoupling and damping before it can take a bond
+       wire. It goes with the macro's package and floor plan.
+     - None yet; the limitation is stated in the datasheet.
+   * - V2
+     - The header's gate comes from en_b on vdd while its source sits on
+       vddb. A 300 um header at ff, 85 C with vddb at 1.98 V leaked 60 nA
+       with vdd at 1.80 V, 0.47 uA at 1.70 V and 1.9 uA at 1.62 V (the
+       reader's single-device deck).
+     - medium
+     - The datasheet requires vddb to stay within 0.2 V above vdd.
+     - Row ipd holds vdd and vddb equal at every corner; the split supply is
+       not run.
+   * - V3
+     - The longest transients had no CPU budget: the reader's lean wake deck
+       took 4.8 ms a step, which puts the wake and hg_edge runs near an hour
+       on one core for one configuration.
+     - low
+     - No change. The benches use KLU and the transients are cut to their
+       windows, and CI prints its own time, which the README quotes.
+     - The clean CI run's time.
+   * - V4
+     - Ls's Q resistor (1.99 ohm) also sits in M1's DC path, which the 39 ohm
+       in each mirror unit does not copy. The reader's deck gave M1 3.51 mA
+       without it and 3.15 mA with it at tt.
+     - low
+     - No change. A real coil's DC resistance is below its loss at
+       2.44 GHz, so M1's current can rise by up to 10% with a real coil. The
+       stage-current rows hold 20% on the lumped model, and the datasheet's
+       power has room for it.
+     - Rows stage_current and power_hg at every corner, on the lumped model.
+   * - V5
+     - hg_edge ends before byp is released after the mode change (500 to
+       531 ns after the edge), so the release that follows is not in the run.
+     - low
+     - No change in CI. The release after a mode change is the count's own
+       release, which the wake benches hold through their gap rows, and the
+       mode-change runs of ``make records`` put the hg edge at 490 ns and run
+       to 1250 ns, through the release.
+     - Rows wake_gap_hg and wake_gap_lp in CI; benches/mode_change.toml in
+       ``make records``.
+   * - V6
+     - The plan named the mu row with the package from 1 to 10 GHz only, which
+       misses the decoupling's resonance near 0.85 GHz.
+     - low
+     - The package rows already hold mu at 1 from 0.1 to 10 GHz as well, and
+       the plan now says so.
+     - Rows stability_hg_package and stability_lp_package at every corner.
+   * - V7
+     - The plan gave the sink as 200 mirror units, which would carry about
+       8.7 mA, against the 4.76 mA that the supply bench reads.
+     - low
+     - The sink is 200 fingers, 100 units of two, and the plan and the
+       netlist's comment now say so.
+     - Row sink_current at every corner.

@@ -52,7 +52,7 @@ XMsink_cascode source cascode_gate sink vssb sky130_fd_pr__nfet_01v8 w=300 l=0.1
 XRcascode vcas cascode_gate vssb sky130_fd_pr__res_high_po_0p35 l=10.5
 XCcascode cascode_gate vssb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* sink, 200 mirror units in five rows of 40
+* sink, 100 mirror units, 200 fingers in five rows of 40
 * 5 mA in high-gain mode, a third of that in low-power mode. Each row has two
 * dummies at each end, as M1's rows do, and sa, sb and sd are the drawn ones.
 XMsink1 sink vbn vssb vssb sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40

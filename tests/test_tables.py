@@ -68,3 +68,17 @@ def test_markers_must_be_there_once():
         "a\n<!-- results start -->\nnew\n<!-- results end -->\nb\n"
     with pytest.raises(tables.TableError):
         tables.replace_between("no markers", "<!-- results start -->", "<!-- results end -->", "new", "x")
+
+
+def test_every_row_is_a_row_of_its_configuration():
+    import tomllib
+
+    root = pathlib.Path(__file__).resolve().parents[1] / "signoff"
+    names = {}
+    for config in {entry[0] for entry in tables.SIEWAKE + tables.BLOCKS}:
+        rows = set()
+        for path in (root / f"{config}.toml", root / f"{config}.limits.toml"):
+            rows |= {spec["name"] for spec in tomllib.loads(path.read_text()).get("spec", [])}
+        names[config] = rows
+    missing = [(config, row) for config, row, *_ in tables.SIEWAKE + tables.BLOCKS if row not in names[config]]
+    assert missing == []
