@@ -21,10 +21,7 @@ def main():
     final_gain = measure.awake_gain(folder, vdd)
 
     t, wave = measure.read_wrdata(os.path.join(folder, "mode.dat"), [("out", False), ("hg", False)])
-    rising = wave["hg"][-1] > wave["hg"][0]
-    if abs(wave["hg"][-1] - wave["hg"][0]) < vdd / 2:
-        raise ValueError("hg ends where it started, so the run holds no mode change")
-    t_hg = measure.edge_time(t, wave["hg"], vdd / 2, rising, t[0], "hg")
+    t_hg, _ = measure.mode_edge(t, wave["hg"], vdd)
 
     # bypass of the bias filter after the hg edge
     t_bias, bias = measure.read_wrdata(os.path.join(folder, "bias.dat"),

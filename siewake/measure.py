@@ -369,6 +369,15 @@ def edge_time(t, v, level, rising, after=-math.inf, name="signal"):
     return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
 
 
+def mode_edge(t, hg, vdd):
+    """Time of the one hg edge of a mode-change run and whether it rises."""
+    t, hg = _pair("t", t, "hg", hg, complex_ok=False)
+    if abs(hg[-1] - hg[0]) < vdd / 2:
+        raise ValueError("hg ends where it started, so the run holds no mode change")
+    rising = bool(hg[-1] > hg[0])
+    return edge_time(t, hg, vdd / 2, rising, t[0], "hg"), rising
+
+
 def awake_gain(folder, vdd):
     """Voltage gain from the AC run at the awake operating point (op.dat, final.dat), EMF to load."""
     require_released(os.path.join(folder, "op.dat"), vdd)

@@ -559,3 +559,18 @@ def test_excursion_rejects():
         measure.excursion([], [], F0, 100e-9, 10e-9, 3e-9)
     with pytest.raises(ValueError):
         measure.excursion(t, v, None, 100e-9, 10e-9, 3e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_mode_edge_both_ways(rising):
+    t = np.linspace(0, 10e-9, 101)
+    hg = np.where(t < 4e-9, 0.0, 1.8) if rising else np.where(t < 4e-9, 1.8, 0.0)
+    edge, found_rising = measure.mode_edge(t, hg, 1.8)
+    assert found_rising == rising
+    assert 3.9e-9 < edge < 4.0e-9
+
+
+def test_mode_edge_without_a_change_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        measure.mode_edge(t, np.full_like(t, 1.8), 1.8)
