@@ -23,6 +23,8 @@ wrdata mode.dat v(rfout) v(hg)
 wrdata bias.dat v(xdut.byp) v(xdut.vbias) v(xdut.vbn) v(xdut.vcas)
 
 * final level: AC gain at the new mode's settled awake operating point
+* on Sparse 1.3, where Newton keeps the nodesets (see wake_common)
+option sparse
 save v(rfout) v(xdut.byp)
 op
 wrdata op.dat v(xdut.byp)

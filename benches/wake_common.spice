@@ -11,6 +11,10 @@ tran 10p 650n 0 10p
 wrdata wake.dat v(rfout) v(pd)
 
 * final level: AC gain at the settled awake operating point
+* The op runs on Sparse 1.3, as in hg_edge. With KLU, Newton failed at
+* ss_cold, and the gmin stepping that followed dropped the nodesets and left
+* byp set.
+option sparse
 save v(rfout) v(xdut.byp)
 op
 wrdata op.dat v(xdut.byp)

@@ -297,3 +297,10 @@ hg_edge's final operating point at ss_hot
    now has a hint, the bench resets before its final operating point so that
    it starts afresh from them, and that operating point runs on the Sparse
    solver, where Newton keeps them.
+
+Wake bench's final operating point at ss_cold
+   In a clean CI run the wake_hg bench at ss_cold found byp set at the awake
+   operating point that gives its final level, so its three rows gave no
+   value. The op after the transient ran on KLU, Newton failed, and the gmin
+   stepping that followed dropped the nodesets, as hg_edge's had at ss_hot.
+   The wake and mode-change benches now run that op on the Sparse solver.
