@@ -24,8 +24,10 @@ configuration, with that block extracted with its resistance. *Model* means
 siewake/model.py with parameters from the model bench's own block runs at the
 same corner. The CI run is ``.ci/run`` on a clean clone of commit
 @@COMMIT@@. The plots in doc/plots and results/records.md are written by
-``make records`` (benches/records.sh and benches/records.py), run here from
-commit @@RECORDS_COMMIT@@, whose circuits are those of the CI run.
+``make records`` (benches/records.sh and benches/records.py), which was last
+run on commit ee000a6, before the resistance redraw and before the buffer was
+drawn, so they show that earlier circuit. ``make records`` was not run on
+this commit, and its package transients have not run.
 
 Ports
 -----
@@ -54,15 +56,15 @@ Ports
    * - pd
      - logic input
      - power-down, high is off, asynchronous
-     - @@PIN_pd@@
+     - 20.3 fF
    * - hg
      - logic input
      - mode, high is high-gain, followed with no clock
-     - @@PIN_hg@@
+     - 7.8 fF
    * - clk
      - logic input
      - 32 MHz sequencer clock, may run in power-down
-     - @@PIN_clk@@
+     - 1.1 fF
    * - vdd
      - supply
      - stage, mirror, bank, decoupling and sequencer, 1.62 to 1.98 V
@@ -81,10 +83,12 @@ Ports
      -
 
 The pin capacitances are charge over swing with 0.2 ns edges through 100 ohm,
-at tt, from benches/pins.sp in ``make records``. vss and vssb must reach the
+at tt, from benches/pins.sp (``signoff sim benches/records.toml pins --corner
+tt --samples 0`` on commit 4e7b142, the pins run of ``make records``). vss and vssb must reach the
 board through separate bond wires. On one wire the buffer's return current
 feeds the output back into the input, which raised S21 by 0.96 dB at ff_cold
-with 0.5 nH in a schematic run.
+with 0.5 nH (``signoff sim signoff/siewake.toml sp_hg --corner ff_cold
+--schematic -D wires=schematic`` on commit 33cdfb3, before vssb existed).
 
 Operating modes
 ---------------
@@ -143,9 +147,6 @@ Sequencing figures
    * - hg edge one cycle after the release to tone within 1 dB, both ways
      - @@HG_EDGE@@
      - extracted, CI run
-   * - Wake-up with 1 nH on vdd and 0.5 nH on each ground, high-gain
-     - @@WAKE_PKG@@
-     - extracted, ``make records``
 
 The output steps at wake-up, when the buffer's header and bias turn on, for
 about 1 ns. A receiver that follows Siewake should be blind for the wake-up
@@ -184,7 +185,44 @@ gives g_m*L_s/C_gs divided by (1 + C_F/C_gs)^2. Lg's own loss at Q = 10 adds
 drawn stage, which the paper's network leaves out. The model bench prints the
 three parts at every corner.
 
-@@REAL_PART@@
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Re(Zin), high-gain / low-power
+     - eq. (6)
+     - Lg's loss
+     - rest
+   * - tt
+     - 49.6 / 46.7 ohm
+     - 20.8 / 12.2 ohm
+     - 11.5 / 11.5 ohm
+     - 17.3 / 23.0 ohm
+   * - ss_cold
+     - 48.7 / 50.5 ohm
+     - 23.2 / 13.6 ohm
+     - 11.5 / 11.5 ohm
+     - 14.1 / 25.3 ohm
+   * - ss_hot
+     - 47.3 / 45.1 ohm
+     - 18.0 / 10.4 ohm
+     - 11.5 / 11.5 ohm
+     - 17.8 / 23.3 ohm
+   * - ff_cold
+     - 47.1 / 47.6 ohm
+     - 28.8 / 17.0 ohm
+     - 11.5 / 11.5 ohm
+     - 6.8 / 19.1 ohm
+   * - ff_hot
+     - 47.0 / 43.4 ohm
+     - 21.5 / 12.6 ohm
+     - 11.5 / 11.5 ohm
+     - 14.0 / 19.4 ohm
+
+The figures are the model's at 2.44 GHz, from the model bench of the CI run.
+The model's reflection coefficient agrees with the transistors' within the
+model_reflection row in the table above.
 
 C_F here is everything from the gate to ground but C_gs: the fixed unit of
 about 20 fF, the bank, M1's C_gd with its Miller share and the wiring.
@@ -195,7 +233,27 @@ about 20 fF, the bank, M1's C_gd with its Miller share and the wiring.
 Supply rejection
 ----------------
 
-@@PSRR@@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Supply to rfout, high-gain, tt
+     - 1 MHz
+     - 2.44 GHz
+   * - vdd
+     - -57.8 dB
+     - -3.4 dB
+   * - vddb
+     - -81.3 dB
+     - -18.5 dB
+
+The figures are the gain from a small signal on the supply pin to rfout into
+50 ohm, with the supply driven from an ideal source and no package, from
+``signoff sim signoff/siewake.toml psrr --corner tt`` (benches/psrr.sp) on
+@@PSRR_RUN@@. At 2.44 GHz the tank, which returns to vdd, passes a vdd ripple
+to the output nearly whole, so vdd must be as clean as the signal path at RF.
+The on-chip decoupling holds vdd against the tank's own current, not against
+a noisy supply.
 
 Linearity
 ---------
@@ -204,7 +262,35 @@ The model gives IIP3 from M1's gm, gm2 and gm3 together with the follower's
 own third order, which sets most of it. The follower's part comes from two
 50 mV tones at its input in the model bench.
 
-@@LINEARITY@@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Figure
+     - tt
+     - Worst, where
+     - Source and run
+   * - IIP3, high-gain (stretch: at least -12 dBm)
+     - -6.5 dBm
+     - -6.7 dBm (ss_cold)
+     - model, CI run
+   * - IIP3, high-gain, M1 alone / follower alone
+     - +2.1 / -5.9 dBm
+     -
+     - model, CI run
+   * - Input 1 dB compression, high-gain
+     - -18.6 dBm
+     - -18.6 dBm (tt)
+     - model, CI run
+   * - IIP3, high-gain, tones of -30 dBm at 2.44 and 2.45 GHz
+     - -6.8 dBm
+     -
+     - extracted, two-tone transient, ``make records`` at ee000a6
+
+The model's IIP3 adds the two parts' third-order products in phase. Its
+compression is the follower's sink current running out before M1
+compresses. The two-tone figure is from the circuit before the resistance
+redraw and the drawn buffer, and has not been run again.
 
 Frequency response
 ------------------
@@ -218,7 +304,31 @@ run (solid) at tt, and the extracted NF at 2.44 GHz as a point.
 Area
 ----
 
-@@AREA@@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Block
+     - Area
+     - Source
+   * - lna_stage
+     - 5059 um2
+     - drawn, CI run
+   * - cf_bank
+     - 1057 um2
+     - drawn, CI run
+   * - bias_mirror
+     - 4956 um2
+     - drawn, CI run
+   * - lna_buffer, with the supply decoupling
+     - 13423 um2
+     - drawn, CI run
+   * - drawn blocks
+     - 24495 um2
+     - sum of the above
+   * - lna_ctrl
+     - 2101 um2 die
+     - flow at 25% utilisation, CI run
 
 Each drawn block passes DRC in KLayout and Magic, LVS in Netgen and Magic's
 antenna check, and its own configuration simulates the amplifier with that

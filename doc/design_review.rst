@@ -484,7 +484,7 @@ README gives the rows' figures and the run that made them.
        core gave a shift of -0.33 dB at ss_hot and +0.20 dB at ff_cold.
      - Rows s21_hg_package to s21_shift_lp_package at every corner in CI;
        psrr bench (no row) for the datasheet; package transients in ``make
-       records``.
+       records``, which were not run on this commit.
    * - D7
      - An hg edge 6 ns after the release switched the bank and the mirror at
        once, byp returned 86 ns later, the bank's drains kicked the gate by

@@ -21,11 +21,11 @@ clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, 
 
 | Block | File | Contents | Drawn |
 |---|---|---|---|
-| lna_stage | ip/lna_stage.spice | M1 (144 x 2.5 um nfet_01v8_lvt in four rows with dummies, every finger contacted at both ends), cascode M2, fixed C_F of about 20 fF, DC block Cb, Rb with its bypass, cascode-gate decoupling | AREA_lna_stage um2 |
-| cf_bank | ip/cf_bank.spice | two 50 fF MIM units, each switched to vss by a 22.5 um nfet whose drain is pulled to vss when off | AREA_cf_bank um2 |
-| bias_mirror | ip/bias_mirror.spice | iref switch, wide-swing reference of M1's fingers with two low-power units, each unit on its own island with its own 39 ohm source resistor, cascode bias vcas, Rf/Cf filter and its bypass, power-down clamps | AREA_bias_mirror um2 |
-| lna_buffer | ip/lna_buffer.spice | nfet source follower on vddb with a pfet header, cascoded sink of 100 mirror units, 4.4 pF output coupling, all on vssb; the IP's vdd-to-vss decoupling (23.6 pF behind 4.5 ohm) | AREA_lna_buffer um2 |
-| lna_ctrl | rtl/lna_ctrl.sv | wake-up and mode sequencer, synthesised by `make ctrl` to 38 sky130_fd_sc_hd cells (13 flip-flops), with kit buffers on en and en_b placed by name | flow only, AREA_ctrl um2 die |
+| lna_stage | ip/lna_stage.spice | M1 (144 x 2.5 um nfet_01v8_lvt in four rows with dummies, every finger contacted at both ends), cascode M2, fixed C_F of about 20 fF, DC block Cb, Rb with its bypass, cascode-gate decoupling | 5059 um2 |
+| cf_bank | ip/cf_bank.spice | two 50 fF MIM units, each switched to vss by a 22.5 um nfet whose drain is pulled to vss when off | 1057 um2 |
+| bias_mirror | ip/bias_mirror.spice | iref switch, wide-swing reference of M1's fingers with two low-power units, each unit on its own island with its own 39 ohm source resistor, cascode bias vcas, Rf/Cf filter and its bypass, power-down clamps | 4956 um2 |
+| lna_buffer | ip/lna_buffer.spice | nfet source follower on vddb with a pfet header, cascoded sink of 100 mirror units, 4.4 pF output coupling, all on vssb; the IP's vdd-to-vss decoupling (23.6 pF behind 4.5 ohm) | 13423 um2 |
+| lna_ctrl | rtl/lna_ctrl.sv | wake-up and mode sequencer, synthesised by `make ctrl` to 38 sky130_fd_sc_hd cells (13 flip-flops), with kit buffers on en and en_b placed by name | flow only, 2101 um2 die |
 | siewake | ip/siewake.spice | top level: blocks, lumped coils (Lg 7.5 nH, Ls 1.3 nH, Ld 2 nH, Q = 10 at 2.44 GHz), tank MIM and damping resistor, route estimates, source route inductance | no |
 
 ## Ports
@@ -35,24 +35,38 @@ clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, 
 | rfin | input | RF input from a 50 ohm source, DC-blocked inside | matched to 50 ohm |
 | rfout | output | buffer output, AC-coupled, into a 50 ohm load | |
 | iref | input | 50 uA reference current (40 to 60 uA accepted) sunk into the mirror at about 0.6 to 0.8 V, opened in power-down | |
-| pd | input | power-down, high is off, asynchronous | PIN_pd |
-| hg | input | mode, high is high-gain, low is low-power, followed with no clock | PIN_hg |
-| clk | input | 32 MHz reference clock of the sequencer | PIN_clk |
+| pd | input | power-down, high is off, asynchronous | 20.3 fF |
+| hg | input | mode, high is high-gain, low is low-power, followed with no clock | 7.8 fF |
+| clk | input | 32 MHz reference clock of the sequencer | 1.1 fF |
 | vdd | supply | stage, mirror, bank, decoupling and logic, 1.62 to 1.98 V | |
 | vddb | supply | buffer alone, so that power can exclude it | |
 | vss | ground | stage, bank, mirror, decoupling and logic | |
 | vssb | ground | buffer alone, bonded on its own so that the output's return current stays off the input's ground | |
 
-The pin capacitances are charge over swing at tt (benches/pins.sp, run by `make records`). doc/datasheet.rst is the IP's datasheet, with the sequencing, every figure's source and run, the areas and the main curves, and doc/architecture.rst describes the design.
+The pin capacitances are charge over swing at tt, from benches/pins.sp (`signoff sim benches/records.toml pins --corner tt --samples 0` on commit 4e7b142, the pins run of `make records`). doc/datasheet.rst is the IP's datasheet, with the sequencing, every figure's source and run, the areas and the main curves, and doc/architecture.rst describes the design.
 
 ## Results
 
-RESULTS_INTRO
+The tables below are written by doc/tables.py from the values of the clean CI run (`.ci/run` with an empty HOME, @@CI_TIME@@) of commit @@COMMIT@@, copied into results/ci/. They give the typical corner and the worst of the four extremes of process, supply and temperature, with its corner. The first table is `signoff run signoff/siewake.toml`, in which lna_stage, cf_bank, bias_mirror and lna_buffer are simulated from their extracted layouts (capacitance only) and the sequencer and the bench drivers from SPICE, with the estimated routes between blocks and to the coils. The second holds the rows of each drawn block's own configuration, which runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction on that block and simulates the amplifier with that block extracted and the others from their schematics. lna_stage and cf_bank are extracted there with their resistance. Rows marked as own rows are the project's, with limits from the plan.
 
 <!-- results start -->
 <!-- results end -->
 
-RESULTS_AFTER
+In that run lna_stage, cf_bank, bias_mirror and lna_buffer ended SIGNOFF PASS, and siewake ended @@SIEWAKE_VERDICT@@, with only the rows of signoff/pending open: the planted bank-select fault that the design no longer shows as a failure, and the two extraction limits that have stand-ins. The other two planted faults were caught: the source coil typed as 3.1 nH fails the model's agreement, and the count released one state early fails the logic bench. The sequencer's flow routed it with no violation, 28.83 ns of setup slack and 0.185 ns of hold slack at the slow and fast corners with a 5% derate, on a 2101 um2 die, with no slew, capacitance or fanout violation.
+
+The same CI run simulated sp_hg, sp_lp and supply with every block from its schematic, which carries the drawn diffusion-length stress that the extraction leaves out (@@STRESS@@), and ran Magic's antenna check on the four drawn blocks with no violation. The sign-off's DRC leaves antenna rules out, and its density rules run only on cells marked as finished tiles, so density was not checked.
+
+The four drawn blocks add up to 24495 um2. doc/layout/ has a picture of each. The crossings of the specification's ranges in results/crossings.md were run by `make crossings` before the buffer was drawn, and `make records` was not run on this commit: results/records.md and doc/plots/ are from commit ee000a6, and the package transients that it now holds have not run.
+
+Known limits of these figures:
+
+- The whole-circuit runs extract capacitance only. Resistance adds 0.46 dB of NF to lna_stage at ss_hot (RC against capacitance-only extraction of the same layout), more than the plan's 0.2 dB, and the blocks' own noise rows, which carry it, are met.
+- The extraction gives no diffusion-length stress (sa, sb, sd). The schematic runs carry it.
+- Mismatch moves M1's current by about 10% (one sigma), more than the corners do. S21 with mismatch is held at every corner.
+- The package rows put 1 nH on vdd and 0.5 nH on each of vss and vssb. vddb has no package wire in any run and no decoupling to vssb inside the IP, and must stay within 0.2 V above vdd in power-down.
+- The power-down current leaves out the junction leakage of the sequencer's standard cells, whose kit netlists carry no junction areas, and the clock buffers that the flow adds.
+
+signoff/pending lists what stays open, with its reasons, and doc/datasheet.rst states every figure with its source.
 
 ## Set-up and use
 
