@@ -45,7 +45,7 @@ SIEWAKE = [
      False, 2, "dB"),
     ("siewake", "s21_lp_iref", "S21, low-power, iref 40 and 60 uA, ss_hot and ff_cold", "own row: at least 5 dB",
      True, 2, "dB"),
-    ("siewake", "s21_hg_package", "S21, high-gain, 1 nH on vdd and 0.5 nH on vss", "own row: at least 10 dB",
+    ("siewake", "s21_hg_package", "S21, high-gain, 1 nH on vdd and 0.5 nH on each ground", "own row: at least 10 dB",
      True, 2, "dB"),
     ("siewake", "nf_hg_package", "NF, high-gain, with the package", "own row: at most 4.5 dB", False, 2, "dB"),
     ("siewake", "s11_hg_package", "Worst S11, high-gain, with the package", "own row: at most -8 dB", False, 1, "dB"),
