@@ -372,10 +372,13 @@ The power-down current leaves out the junction leakage of the sequencer's
 cells, whose kit netlists carry no junction areas, and the clock buffers that
 the flow adds.
 
-The same CI run also simulates sp_hg, sp_lp and supply with every block from
+The same CI run also simulated sp_hg, sp_lp and supply with every block from
 its schematic, which carries the drawn diffusion-length stress that the
-extraction leaves out. That part had not finished when this page was
-written.
+extraction leaves out. High-gain S21 was at least 14.62 dB, NF at most
+3.39 dB and S11 at most -10.7 dB, low-power S21 at least 9.62 dB and S11 at
+most -12.9 dB, M1's current 3.42 to 3.52 mA and the sink's 5.19 to 5.36 mA.
+With the package, low-power S21 at ff_cold moved by 0.513 dB against the
+ideal supply, over the project's 0.5 dB row, which signoff/pending lists.
 
 Input match
 -----------

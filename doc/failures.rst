@@ -304,3 +304,13 @@ Wake bench's final operating point at ss_cold
    value. The op after the transient ran on KLU, Newton failed, and the gmin
    stepping that followed dropped the nodesets, as hg_edge's had at ss_hot.
    The wake and mode-change benches now run that op on the Sparse solver.
+
+Package shift on the schematics at ff_cold
+   In the clean CI run of commit 4e7b142 the schematic stand-in read a
+   low-power S21 shift of 0.513 dB with the package at ff_cold, over the
+   0.5 dB row, where the extracted core read 0.30 dB. The schematics' wire
+   estimates differ from the extraction, and the 4.5 ohm damping resistor
+   was centred on extracted single runs. A smaller resistor moves the fast
+   corners down and the slow ones further negative (3 ohm gave -0.46 dB at
+   ss_hot, high-gain, extracted), so the fix must be checked at both ends.
+   Not fixed yet.

@@ -104,9 +104,9 @@ The tables below are written by doc/tables.py from the values of the clean CI ru
 
 <!-- results end -->
 
-In that run lna_stage, cf_bank, bias_mirror and lna_buffer ended SIGNOFF PASS, and every one of siewake's 48 rows was met. The run's planted faults and its schematic stand-in (sp_hg, sp_lp and supply with every block from its schematic, which carries the drawn diffusion-length stress) were still running when this page was written, so their results are not given here. The sequencer's flow routed it with no violation, 28.83 ns of setup slack and 0.185 ns of hold slack at the slow and fast corners with a 5% derate, on a 2101 um2 die, with no slew, capacitance or fanout violation.
+In that run lna_stage, cf_bank, bias_mirror and lna_buffer ended SIGNOFF PASS, and every one of siewake's 48 rows was met. siewake ended SIGNOFF OPEN with only the planted bank-select fault open, which stands in signoff/pending as a listed miss: the design no longer shows it as a failure. The other two planted faults were caught: the source coil typed as 3.1 nH fails the model's agreement, and the count released one state early fails the logic bench. The sequencer's flow routed it with no violation, 28.83 ns of setup slack and 0.185 ns of hold slack at the slow and fast corners with a 5% derate, on a 2101 um2 die, with no slew, capacitance or fanout violation.
 
-Magic's antenna check of the four drawn blocks (`make antenna`) runs at the end of CI and found no violation when run on its own on the same layouts.The sign-off's DRC leaves antenna rules out, and its density rules run only on cells marked as finished tiles, so density was not checked.
+The same CI run then simulated sp_hg, sp_lp and supply with every block from its schematic, which carries the drawn diffusion-length stress that the extraction leaves out. Every row held there but one: with the package, low-power S21 at ff_cold moved by 0.513 dB against the ideal supply, over the 0.5 dB of the project's own row (the extracted core read 0.30 dB there). That miss failed the run (exit 1 after 6085 s) and stands in signoff/pending. Magic's antenna check found no violation in the four drawn blocks.The sign-off's DRC leaves antenna rules out, and its density rules run only on cells marked as finished tiles, so density was not checked.
 
 The four drawn blocks add up to 24495 um2. doc/layout/ has a picture of each. The crossings of the specification's ranges in results/crossings.md were run by `make crossings` before the buffer was drawn, and `make records` was not run on this commit: results/records.md and doc/plots/ are from commit ee000a6, and the package transients that it now holds have not run.
 
