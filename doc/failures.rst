@@ -313,4 +313,8 @@ Package shift on the schematics at ff_cold
    was centred on extracted single runs. A smaller resistor moves the fast
    corners down and the slow ones further negative (3 ohm gave -0.46 dB at
    ss_hot, high-gain, extracted), so the fix must be checked at both ends.
-   Not fixed yet.
+   Not fixed yet. A first try at 4 ohm, in single runs on a copy of commit
+   ce2c600 with the resistor's width changed, read 0.46 dB for low-power at
+   ff_cold and 0.42 dB for high-gain at ff_cold on the schematics, and
+   -0.37 dB for high-gain at ss_hot on the extracted core. The other corners
+   and a clean CI run are still to be run before it goes in.
