@@ -302,11 +302,11 @@ def draw(folder):
     via(block, "via3", gate_x[0], middle - 0.5, gate_x[1], middle + 0.5)
     rect(block, "met4", gate_x[0], middle - 0.5, ccas_plate[0] + 1.0, middle + 0.5)
     # vssb over the top, down onto the column
-    vss_x = column_x("vssb")
+    vssb_x = column_x("vssb")
     link = (ccas_top + 0.6, ccas_top + 1.4)
     rect(block, "met4", ccas_contact[0], ccas_contact[1], ccas_contact[2], link[1])
-    rect(block, "met4", vss_x[0], link[0], ccas_contact[2], link[1])
-    via(block, "via3", vss_x[0], link[0], vss_x[1], link[1])
+    rect(block, "met4", vssb_x[0], link[0], ccas_contact[2], link[1])
+    via(block, "via3", vssb_x[0], link[0], vssb_x[1], link[1])
     wiring.reach(block, "vssb", link[0], link[1])
 
     rcas = devices["buffer_rcas"]
