@@ -19,7 +19,7 @@ iref --> bias_mirror (ratio by mode_b, Rf/Cf low-pass, bypass by byp) --vbias--R
 clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, buffer
 ```
 
-| Block | File | Contents | Drawn |
+| Block | File | Contents | Drawn, area in the CI run of 4e7b142 |
 |---|---|---|---|
 | lna_stage | ip/lna_stage.spice | M1 (144 x 2.5 um nfet_01v8_lvt in four rows with dummies, every finger contacted at both ends), cascode M2, fixed C_F of about 20 fF, DC block Cb, Rb with its bypass, cascode-gate decoupling | 5059 um2 |
 | cf_bank | ip/cf_bank.spice | two 50 fF MIM units, each switched to vss by a 22.5 um nfet whose drain is pulled to vss when off | 1057 um2 |
