@@ -56,7 +56,7 @@ Blocks
        100 mirror units (200 fingers in five rows of 40) on the unfiltered vbn under a
        cascode on ``vcas``, 4.4 pF output coupling, clamp of the follower's
        source on ``en_b``, all on their own ground pin ``vssb``. The IP's
-       supply decoupling, 23.6 pF from vdd to vss behind 4.5 ohm, sits in
+       supply decoupling, 23.6 pF from vdd to vss behind 3.9 ohm, sits in
        the same block (*changed*: the buffer is drawn, and carries the
        decoupling and its own ground).
      - yes
@@ -238,10 +238,11 @@ Supply and package
 
 The tank returns to vdd, so vdd must be an AC ground inside the IP. lna_buffer
 carries 23.6 pF from vdd to vss, twelve rows of pfet gate under six MIM units,
-behind a 4.5 ohm damping resistor. Without the resistor the decoupling and
+behind a 3.9 ohm damping resistor. Without the resistor the decoupling and
 1.5 nH of package ring near 0.8 GHz and mu falls below -1. The resistor's real
-part also moves S21 with the package, and 4.5 ohm centres that shift between
-the slow and fast corners. The pfets sit in their own n-well on the
+part also moves S21 with the package, and 3.9 ohm centres that shift between
+the slow corners on the extracted core and the fast corners on the
+schematics. The pfets sit in their own n-well on the
 decoupling node with their gates on vss, so vss touches no substrate tap in
 lna_buffer.
 

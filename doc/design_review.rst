@@ -475,13 +475,15 @@ README gives the rows' figures and the run that made them.
      - Nothing decoupled vdd at RF. S21 rose by 1.2 dB for each nH on vdd, and
        vdd to rfout read -3.0 dB at 2.44 GHz at tt.
      - medium
-     - 23.6 pF of decoupling from vdd to vss in lna_buffer behind 4.5 ohm,
+     - 23.6 pF of decoupling from vdd to vss in lna_buffer behind 3.9 ohm,
        benches with l_pkg_vdd and l_pkg_vss, and supply rejection in the
        datasheet. With one vss pin the package then raised S21 by 0.96 dB at
        ff_cold, through the buffer's substrate current on the shared bond
        wire, so the buffer got its own ground pin vssb and the decoupling
-       became pfets in their own n-well. Single runs of sp_hg on the extracted
-       core gave a shift of -0.33 dB at ss_hot and +0.20 dB at ff_cold.
+       became pfets in their own n-well. With 4.5 ohm the CI run's schematic
+       stand-in read 0.513 dB in low-power mode at ff_cold; at 3.9 ohm single
+       runs read -0.45 dB (high-gain, ss_cold, extracted) and +0.45 dB
+       (low-power, ff_cold, schematic), the two ends of the spread.
      - Rows s21_hg_package to s21_shift_lp_package at every corner in CI;
        psrr bench (no row) for the datasheet; package transients in ``make
        records``, which were not run on this commit.

@@ -313,8 +313,14 @@ Package shift on the schematics at ff_cold
    was centred on extracted single runs. A smaller resistor moves the fast
    corners down and the slow ones further negative (3 ohm gave -0.46 dB at
    ss_hot, high-gain, extracted), so the fix must be checked at both ends.
-   Not fixed yet. A first try at 4 ohm, in single runs on a copy of commit
-   ce2c600 with the resistor's width changed, read 0.46 dB for low-power at
-   ff_cold and 0.42 dB for high-gain at ff_cold on the schematics, and
-   -0.37 dB for high-gain at ss_hot on the extracted core. The other corners
-   and a clean CI run are still to be run before it goes in.
+   A first try at 4 ohm, in single runs on a copy of commit ce2c600 with the
+   resistor's width changed, read 0.46 dB for low-power at ff_cold and
+   0.42 dB for high-gain at ff_cold on the schematics, -0.37 dB for
+   high-gain at ss_hot and -0.44 dB at ss_cold on the extracted core, and
+   0.43 dB for low-power at ff_hot on the schematics. The two ends were then
+   high-gain at ss_cold on the extracted core and low-power at ff_cold on
+   the schematics, and 3.9 ohm (20.4 um wide) centres them: -0.451 dB and
+   +0.453 dB in single runs (sp_hg and sp_lp, one corner each, no
+   mismatch). The margin is thin at both ends, 0.05 dB, since the spread
+   itself, about 0.9 dB across corners and netlists, is set by the package
+   on M1's source and not by the resistor.

@@ -68,17 +68,19 @@ XMsink5 sink vbn vssb vssb sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
 
 * supply decoupling, vdd to vss, 23.6 pF at tt
 * The tank returns to vdd, so vdd must be an AC ground inside the IP. Twelve
-* rows of pfet gate under six MIM units, all behind a 4.5 ohm damping
+* rows of pfet gate under six MIM units, all behind a 3.9 ohm damping
 * resistor: without it the decoupling and 1.5 nH of package ring near 0.8 GHz,
 * and the bounce on M1's source gives the input a negative real part (mu
-* below -1). The resistor's real part also moves S21 with the package: 3 ohm
-* gave -0.46 dB at ss_hot, 4.5 ohm -0.33 dB there and +0.20 dB at ff_cold.
+* below -1). The resistor's real part also moves S21 with the package, down
+* at the slow corners and up at the fast ones; 3.9 ohm centres the two ends,
+* -0.45 dB (high-gain, ss_cold, extracted) and +0.45 dB (low-power, ff_cold,
+* schematic) in single runs. Width 20.4 um for 3.9 ohm at 1.65 um long.
 * The pfets sit in their own n-well on the decoupling node with
 * their gates on vss, so vss touches no substrate tap in this block. An nfet
 * decoupling on the buffer's substrate put its channel's depletion
 * capacitance, several pF, from vss to vssb. The kit's models carry no gate
 * tunnelling (igcmod = 0), so no run shows the gates' leakage.
-XRdamp vdd decoupling sky130_fd_pr__res_generic_po w=17.7 l=1.65
+XRdamp vdd decoupling sky130_fd_pr__res_generic_po w=20.4 l=1.65
 XMdec1 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
 + ad=14.5 as=15.95 pd=105.8 ps=116.38
 XMdec2 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20

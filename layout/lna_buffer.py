@@ -20,7 +20,7 @@ DEVICES = {
     "buffer_decap": ("sky130_fd_pr__pfet_01v8", {"w": 5.0, "l": 2.0, "nf": 20, **GUARD}),
     "buffer_decap_stacked": ("sky130_fd_pr__pfet_01v8", {"w": 5.0, "l": 2.0, "nf": 20, "guard": 1}),
     "buffer_decap_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 21.0, "l": 21.0, "nx": 2, "ny": 3}),
-    "buffer_damp": ("sky130_fd_pr__res_generic_po", {"w": 17.7, "l": 1.65, "guard": 0}),
+    "buffer_damp": ("sky130_fd_pr__res_generic_po", {"w": 20.4, "l": 1.65, "guard": 0}),
     "buffer_rgate": ("sky130_fd_pr__res_generic_po", {"w": 4.0, "l": 1.65, "guard": 0}),
 }
 

@@ -24,7 +24,7 @@ clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, 
 | lna_stage | ip/lna_stage.spice | M1 (144 x 2.5 um nfet_01v8_lvt in four rows with dummies, every finger contacted at both ends), cascode M2, fixed C_F of about 20 fF, DC block Cb, Rb with its bypass, cascode-gate decoupling | 5059 um2 |
 | cf_bank | ip/cf_bank.spice | two 50 fF MIM units, each switched to vss by a 22.5 um nfet whose drain is pulled to vss when off | 1057 um2 |
 | bias_mirror | ip/bias_mirror.spice | iref switch, wide-swing reference of M1's fingers with two low-power units, each unit on its own island with its own 39 ohm source resistor, cascode bias vcas, Rf/Cf filter and its bypass, power-down clamps | 4956 um2 |
-| lna_buffer | ip/lna_buffer.spice | nfet source follower on vddb with a pfet header, cascoded sink of 100 mirror units, 4.4 pF output coupling, all on vssb; the IP's vdd-to-vss decoupling (23.6 pF behind 4.5 ohm) | 13423 um2 |
+| lna_buffer | ip/lna_buffer.spice | nfet source follower on vddb with a pfet header, cascoded sink of 100 mirror units, 4.4 pF output coupling, all on vssb; the IP's vdd-to-vss decoupling (23.6 pF behind 3.9 ohm) | 13423 um2 |
 | lna_ctrl | rtl/lna_ctrl.sv | wake-up and mode sequencer, synthesised by `make ctrl` to 38 sky130_fd_sc_hd cells (13 flip-flops), with kit buffers on en and en_b placed by name | flow only, 2101 um2 die |
 | siewake | ip/siewake.spice | top level: blocks, lumped coils (Lg 7.5 nH, Ls 1.3 nH, Ld 2 nH, Q = 10 at 2.44 GHz), tank MIM and damping resistor, route estimates, source route inductance | no |
 
