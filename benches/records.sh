@@ -16,16 +16,30 @@ commands=(
     "package|signoff sim -j 2 benches/records.toml wake_hg wake_lp supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at l_pkg_vdd=1n --at l_pkg_vss=0.5n --samples 0 --out $runs/package"
     "mode_change|signoff sim -j 2 benches/mode_change.toml mode_lp_hg mode_hg_lp --samples 0 --out $runs/mode_change"
 )
-# "records.sh report" only writes the tables again from the runs in build/records
+# "records.sh report" only writes the tables again from the runs in build/records;
+# "records.sh NAME..." runs only the named commands there and keeps the others'
+# runs, which must come from the same commit; a command never run is listed so
 if [ "${1:-}" != report ]; then
-    rm -rf "$runs"
+    [ $# -eq 0 ] && rm -rf "$runs"
     mkdir -p "$runs"
     state=$(git rev-parse --short HEAD)
     git diff --quiet HEAD -- ip benches siewake rtl layout || state="$state with uncommitted changes"
+    if [ -f "$runs/commit" ] && [ "$(cat "$runs/commit")" != "$state" ]; then
+        # the earlier runs stand if nothing that they simulate has changed since
+        earlier=$(cat "$runs/commit")
+        if [[ "$earlier $state" == *uncommitted* ]] || ! git diff --quiet "$earlier" HEAD -- \
+                ip siewake rtl layout benches ':(exclude)benches/records.sh'; then
+            echo "build/records holds runs of $earlier, not of $state: run them all again" >&2
+            exit 1
+        fi
+        state=$earlier
+    fi
     echo "$state" > "$runs/commit"
     for entry in "${commands[@]}"; do
         name=${entry%%|*}
         command=${entry#*|}
+        if [ $# -gt 0 ] && [[ " $* " != *" $name "* ]]; then continue; fi
+        rm -rf "${runs:?}/$name" "$runs/$name.log" "$runs/$name.status"
         while [ "$(jobs -rp | wc -l)" -ge 3 ]; do sleep 5; done
         ( $command > "$runs/$name.log" 2>&1; echo $? > "$runs/$name.status" ) &
     done
@@ -47,7 +61,11 @@ build/venv/bin/python benches/records.py --runs "$runs" --plots doc/plots --tabl
     echo
     for entry in "${commands[@]}"; do
         name=${entry%%|*}
-        echo "- \`${entry#*|}\`: exit $(cat "$runs/$name.status")"
+        if [ -f "$runs/$name.status" ]; then
+            echo "- \`${entry#*|}\`: exit $(cat "$runs/$name.status")"
+        else
+            echo "- \`${entry#*|}\`: not run in this record"
+        fi
     done
     echo
     echo "## The model at the corners and at the supply and temperature edges"
@@ -74,9 +92,9 @@ build/venv/bin/python benches/records.py --runs "$runs" --plots doc/plots --tabl
     for name in pins pd_pulse package mode_change; do
         echo "## $name"
         echo
-        cat "$runs/$name/spec/table.md" 2>/dev/null || echo "No table: see the exit status above."
+        cat "$runs/$name/spec/table.md" 2>/dev/null || echo "No table: see the command's status above."
         echo
-        grep -E "^$name|^(mode_lp_hg|mode_hg_lp|pins|pd_pulse|wake_hg|wake_lp|supply) " "$runs/$name.log" | sed 's/^/    /'
+        grep -E "^$name|^(mode_lp_hg|mode_hg_lp|pins|pd_pulse|wake_hg|wake_lp|supply) " "$runs/$name.log" 2>/dev/null | sed 's/^/    /'
         echo
     done
 } > results/records.md
