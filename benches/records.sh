@@ -25,10 +25,12 @@ if [ "${1:-}" != report ]; then
     state=$(git rev-parse --short HEAD)
     git diff --quiet HEAD -- ip benches siewake rtl layout || state="$state with uncommitted changes"
     if [ -f "$runs/commit" ] && [ "$(cat "$runs/commit")" != "$state" ]; then
-        # the earlier runs stand if nothing that they simulate has changed since
+        # the earlier runs stand if nothing that they simulate has changed since;
+        # the record's own script, settings and report are not simulated
         earlier=$(cat "$runs/commit")
         if [[ "$earlier $state" == *uncommitted* ]] || ! git diff --quiet "$earlier" HEAD -- \
-                ip siewake rtl layout benches ':(exclude)benches/records.sh'; then
+                ip siewake rtl layout benches ':(exclude)benches/records.sh' \
+                ':(exclude)benches/records.toml' ':(exclude)benches/records.py'; then
             echo "build/records holds runs of $earlier, not of $state: run them all again" >&2
             exit 1
         fi
