@@ -198,7 +198,9 @@ README gives the rows' figures and the run that made them.
        -4.4 dBm and M1's +1.2 dBm, for -5.4 dBm in all (``make records``).
        Compression takes the sink current's limit.
      - The model bench at every corner (row iip3_hg), and the transistor
-       two-tone run at tt in ``make records``.
+       two-tone run at tt in ``make records``. On the drawn circuit of
+       commit 3a2ab24 the model reads -6.5 dBm at tt and the two-tone run
+       -8.1 dBm with tones of -30 dBm, 1.6 dB lower.
    * - P5
      - A stand-in with 29 cells and the tone took 64 s of CPU for 200 ns, so
        ten 800 ns wake runs cost at least 43 CPU minutes.
@@ -265,10 +267,10 @@ README gives the rows' figures and the run that made them.
        through another buf_2 at its capacitance limit at the slow corner.
      - medium
      - en_b comes from a buf_8 and en from a buf_4, both placed by name in
-       the RTL and kept by the flow. The pd pin sees 16.2 fF, hg 4.9 fF and
+       the RTL and kept by the flow. The pd pin sees 20.3 fF, hg 7.8 fF and
        clk 1.1 fF at tt (charge over swing). Pulses at the pd pin of 0.05 to
-       0.5 ns at tt, ss_cold and ff_hot either leave vbias within 0.07 mV or
-       set byp (``make records``).
+       0.5 ns at tt, ss_cold and ff_hot either leave vbias within 0.05 mV or
+       set byp (both from ``make records`` at 3a2ab24).
      - The flow's check of the kept cells, benches/pins.sp and
        benches/pd_pulse.sp in ``make records``, and the wake and supply
        benches, which run the new netlist.
@@ -278,17 +280,20 @@ README gives the rows' figures and the run that made them.
      - low
      - The wake benches print the step as glitch_mv, the peak of rfout
        averaged over one period of the tone. The faster en_b edge of L5 made
-       it 354.5 mV at tt, high-gain and low-power alike (``make records``).
-       The datasheet states it. It lasts about 1 ns.
+       it 354.5 mV at tt, high-gain and low-power alike (``make records`` at
+       ee000a6); on the drawn buffer the CI run of commit 3a2ab24 read
+       360.9 mV at tt and 280.0 to 437.9 mV over the corners. The datasheet
+       states it. It lasts about 1 ns.
      - wake_hg and wake_lp at every corner print glitch_mv, with no row.
    * - Mode change
      - No bench toggled hg while awake.
      - low
      - benches/mode_lp_hg.sp and mode_hg_lp.sp wake the amplifier, toggle hg at
        490 ns and time the tone's entry into 1 dB of the new mode's AC level.
-       The sequencer sets byp 79 ns after the edge, and the tone settles in
-       136 to 206 ns at tt and ss_cold, both ways (``make records``). No
-       change to the sequencer or the bias was needed.
+       The sequencer set byp 79 ns after the edge, and the tone settled in
+       136 to 206 ns at tt and ss_cold, both ways (``make records`` at
+       ee000a6, before byp was set from the moment the mode changes, D7).
+       The record of commit 3a2ab24 left them out for time.
      - ``make records`` (rows at most 500 ns and the final gap within
        0.5 dB in benches/mode_change.toml), outside CI.
    * - Q1
@@ -483,10 +488,11 @@ README gives the rows' figures and the run that made them.
        became pfets in their own n-well. With 4.5 ohm the CI run's schematic
        stand-in read 0.513 dB in low-power mode at ff_cold; at 3.9 ohm single
        runs read -0.45 dB (high-gain, ss_cold, extracted) and +0.45 dB
-       (low-power, ff_cold, schematic), the two ends of the spread.
+       (low-power, ff_cold, schematic), the two ends of the spread, and
+       the clean CI run of commit 3a2ab24 met both shift rows on both.
      - Rows s21_hg_package to s21_shift_lp_package at every corner in CI;
        psrr bench (no row) for the datasheet; package transients in ``make
-       records``, which were not run on this commit.
+       records``, which were not run on this circuit.
    * - D7
      - An hg edge 6 ns after the release switched the bank and the mirror at
        once, byp returned 86 ns later, the bank's drains kicked the gate by

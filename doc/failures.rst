@@ -321,6 +321,22 @@ Package shift on the schematics at ff_cold
    high-gain at ss_cold on the extracted core and low-power at ff_cold on
    the schematics, and 3.9 ohm (20.4 um wide) centres them: -0.451 dB and
    +0.453 dB in single runs (sp_hg and sp_lp, one corner each, no
-   mismatch). The margin is thin at both ends, 0.05 dB, since the spread
-   itself, about 0.9 dB across corners and netlists, is set by the package
-   on M1's source and not by the resistor.
+   mismatch). The margin is thin at both ends, 0.05 dB: from 3 to 4.5 ohm
+   the resistor moved high-gain ss_hot up by 0.13 dB and ff_cold by
+   0.20 dB on the extracted core, so it shifts the spread rather than
+   narrowing it, and the spread itself, about 0.9 dB across corners and
+   netlists, has a cause not yet found. The clean CI run of commit 3a2ab24
+   met both rows on both netlists: -0.45 to 0.13 dB (high-gain) and
+   -0.31 to 0.24 dB (low-power) on the extracted core, -0.21 to 0.41 dB and
+   -0.12 to 0.45 dB on the schematics.
+
+sp_hg at ss_cold with a 60 uA reference, extracted core
+   Not fixed. In the single extracted run of sp_hg at ss_cold made for the
+   damping resistor (signoff sim, --corner ss_cold, no mismatch), the variant
+   with iref_bench=60u found byp set at its operating point, and sp_post.py
+   stopped on it (byp at 1.62 V, not released), at 4 ohm and at 3.9 ohm
+   alike. The op ran on Sparse and went through dynamic gmin stepping, which
+   lost the sequencer's nodesets, as the wake and hg_edge benches' final
+   operating points had. No row runs that variant (the reference rows run at
+   ss_hot and ff_cold), so CI does not meet it; a designer who runs every
+   variant at ss_cold does, and gets no figures for it.
