@@ -20,15 +20,22 @@ commands=(
 # "records.sh NAME..." runs only the named commands there and keeps the others'
 # runs, which must come from the same commit; a command never run is listed so
 if [ "${1:-}" != report ]; then
+    for name in "$@"; do
+        printf '%s\n' "${commands[@]%%|*}" | grep -qx "$name" || { echo "records.sh: no command $name" >&2; exit 1; }
+    done
     [ $# -eq 0 ] && rm -rf "$runs"
     mkdir -p "$runs"
     state=$(git rev-parse --short HEAD)
     git diff --quiet HEAD -- ip benches siewake rtl layout || state="$state with uncommitted changes"
+    if [ $# -gt 0 ] && [[ "$state" == *uncommitted* ]]; then
+        echo "records.sh: some commands alone only on a committed tree, so that the record names one circuit" >&2
+        exit 1
+    fi
     if [ -f "$runs/commit" ] && [ "$(cat "$runs/commit")" != "$state" ]; then
         # the earlier runs stand if nothing that they simulate has changed since;
         # the record's own script, settings and report are not simulated
         earlier=$(cat "$runs/commit")
-        if [[ "$earlier $state" == *uncommitted* ]] || ! git diff --quiet "$earlier" HEAD -- \
+        if [[ "$earlier" == *uncommitted* ]] || ! git diff --quiet "$earlier" HEAD -- \
                 ip siewake rtl layout benches ':(exclude)benches/records.sh' \
                 ':(exclude)benches/records.toml' ':(exclude)benches/records.py'; then
             echo "build/records holds runs of $earlier, not of $state: run them all again" >&2

@@ -199,8 +199,8 @@ README gives the rows' figures and the run that made them.
        Compression takes the sink current's limit.
      - The model bench at every corner (row iip3_hg), and the transistor
        two-tone run at tt in ``make records``. On the drawn circuit of
-       commit 3a2ab24 the model reads -6.5 dBm at tt and the two-tone run
-       -8.1 dBm with tones of -30 dBm, 1.6 dB lower.
+       commit 3a2ab24 the model reads -6.5 dBm at tt and the two-tone run on
+       the extracted core -8.1 dBm with tones of -30 dBm, 1.6 dB lower.
    * - P5
      - A stand-in with 29 cells and the tone took 64 s of CPU for 200 ns, so
        ten 800 ns wake runs cost at least 43 CPU minutes.
@@ -485,8 +485,8 @@ README gives the rows' figures and the run that made them.
        datasheet. With one vss pin the package then raised S21 by 0.96 dB at
        ff_cold, through the buffer's substrate current on the shared bond
        wire, so the buffer got its own ground pin vssb and the decoupling
-       became pfets in their own n-well. With 4.5 ohm the CI run's schematic
-       stand-in read 0.513 dB in low-power mode at ff_cold; at 3.9 ohm single
+       became pfets in their own n-well. With 4.5 ohm the schematic stand-in of
+       the CI run of 4e7b142 read 0.513 dB in low-power mode at ff_cold; at 3.9 ohm single
        runs read -0.45 dB (high-gain, ss_cold, extracted) and +0.45 dB
        (low-power, ff_cold, schematic), the two ends of the spread, and
        the clean CI run of commit 3a2ab24 met both shift rows on both.

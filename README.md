@@ -115,7 +115,7 @@ Known limits of these figures:
 - The whole-circuit runs extract capacitance only. Resistance adds 0.46 dB of NF to lna_stage at ss_hot (RC against capacitance-only extraction of the same layout), more than the plan's 0.2 dB, and the blocks' own noise rows, which carry it, are met.
 - The extraction gives no diffusion-length stress (sa, sb, sd). The schematic runs carry it.
 - Mismatch moves M1's current by about 10% (one sigma), more than the corners do. S21 with mismatch is held at every corner.
-- S21 with the package moves by up to 0.45 dB against the ideal supply, down at the slow corners on the extracted core and up at the fast corners on the schematics, so the 0.5 dB row has 0.05 dB of margin at both ends; the 3.9 ohm damping resistor centres the two, and moves both ends the same way, so it does not narrow the spread, whose cause has not been found (doc/failures.rst).
+- S21 with the package moves by up to 0.45 dB against the ideal supply (CI run of 3a2ab24), down at the slow corners on the extracted core and up at the fast corners on the schematics, so the 0.5 dB row has 0.05 dB of margin at both ends; the 3.9 ohm damping resistor centres the two, and moves both ends the same way, so it does not narrow the spread, whose cause has not been found (doc/failures.rst).
 - The package rows put 1 nH on vdd and 0.5 nH on each of vss and vssb. vddb has no package wire in any run and no decoupling to vssb inside the IP, and must stay within 0.2 V above vdd in power-down.
 - The power-down current leaves out the junction leakage of the sequencer's standard cells, whose kit netlists carry no junction areas, and the clock buffers that the flow adds.
 
