@@ -30,7 +30,7 @@ Rl rfout 0 50
 
 Xdut rfin rfout iref pd hg clk vdd vddb 0 0 siewake
 
-.options klu
+.options klu bypass=1
 
 * awake operating point of the new mode, for the final AC run
 * The mode registers' hints follow hg_rising, so they take braces, which

@@ -30,6 +30,9 @@ Xdut rfin rfout iref pd hg clk vdd_ip vddb vss_ip vssb_ip siewake
 
 * KLU gives the same waveform as the default solver and saves about a sixth
 * of the run. It stays out of the AC benches because it breaks .noise.
-.options klu
+* Device bypass, which skips a transistor whose terminals have not moved,
+* saves another third. At tt it moved the high-gain wake-up by 2.6 ns and
+* the end-of-run level by 0.005 dB.
+.options klu bypass=1
 
 .include benches/nodesets.spice

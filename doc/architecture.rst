@@ -362,7 +362,7 @@ The 50 ohm source and load are noiseless in the noise runs, and NF is
 1 + S_out/(abs(H)^2 4 k T0 50) with T0 = 290 K. The AC benches set the
 released sequencer's registers by .nodeset and refuse a run where byp is not
 low. The supply bench wakes in low-power mode, switches to high-gain, enters
-power-down with the clock running, and reads the current 20 us after the edge
+power-down with the clock running, and reads the current 3 to 5 us after the edge
 in both modes. It also prints M1's current (read in the source route) and the
 sink's. Each wake bench runs a -40 dBm tone for 650 ns at a 10 ps step, and
 its final level comes from an AC run at the settled awake operating point,

@@ -75,7 +75,7 @@ README gives the rows' figures and the run that made them.
        keeps charging its output, 0.31 uA at 1 us at 85 C.
      - medium
      - lna_buffer has a pfet header on vddb opened by en_b and a clamp on the
-       follower's source. The supply bench reads ipd 20 us after the edge and
+       follower's source. The supply bench reads ipd 3 to 5 us after the edge and
        prints the slope over the window.
      - supply bench at every corner (ipd_ua, ipd_slope_na_per_us).
    * - R4

@@ -28,7 +28,10 @@ SWEEP_HALF = 0.06
 SWEEP_STEP = 0.005
 BIAS_PROBE_F = 1e5
 TONES = (2.44e9, 2.45e9)
-TONE_WINDOW = (100e-9, 300e-9)
+# one beat period after 50 ns of settling, at 8 ps
+# Against two beat periods after 100 ns at 4 ps, the follower's IP3 moved by
+# 0.03 dB at tt, and the run takes a third of the time.
+TONE_WINDOW = (50e-9, 150e-9)
 FOLLOWER_TONE_V = 0.05
 TIMEOUT_S = 600
 
@@ -285,7 +288,7 @@ Vtone1 tone 0 dc {op["drain"]} sin({op["drain"]} {FOLLOWER_TONE_V} {TONES[0]})
 Vtone2 in tone dc 0 sin(0 {FOLLOWER_TONE_V} {TONES[1]})
 {buffer_around(op, c_out)}
 .control
-tran 4p {TONE_WINDOW[1]} 0 4p
+tran 8p {TONE_WINDOW[1]} 0 8p
 linearize v(out)
 wrdata follower_tones.dat v(out)
 .endc
