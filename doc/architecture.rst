@@ -237,9 +237,10 @@ Supply and package
 ------------------
 
 The tank returns to vdd, so vdd must be an AC ground inside the IP. lna_buffer
-carries 23.6 pF from vdd to vss, twelve rows of pfet gate under six MIM units,
-behind a 3.9 ohm damping resistor. Without the resistor the decoupling and
-1.5 nH of package ring near 0.8 GHz and mu falls below -1. The resistor's real
+carries 23.6 pF from vdd to vss, three rows of pfet gate (20 fingers of
+20 x 2 um each) under six MIM units, behind a 3.9 ohm damping resistor.
+Without the resistor the decoupling and 1.5 nH of package ring near 0.8 GHz
+and mu falls below -1. The resistor's real
 part also moves S21 with the package, and 3.9 ohm centres that shift between
 the slow corners on the extracted core and the fast corners on the
 schematics. The pfets sit in their own n-well on the

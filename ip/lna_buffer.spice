@@ -67,44 +67,26 @@ XMsink5 sink vbn vssb vssb sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=40
 + ad=16.5 as=17.325 pd=113.2 ps=118.86 sa=1.27 sb=1.27 sd=0.33
 
 * supply decoupling, vdd to vss, 23.6 pF at tt
-* The tank returns to vdd, so vdd must be an AC ground inside the IP. Twelve
-* rows of pfet gate under six MIM units, all behind a 3.9 ohm damping
-* resistor: without it the decoupling and 1.5 nH of package ring near 0.8 GHz,
-* and the bounce on M1's source gives the input a negative real part (mu
-* below -1). The resistor's real part also moves S21 with the package, down
-* at the slow corners and up at the fast ones; 3.9 ohm centres the two ends,
-* -0.45 dB (high-gain, ss_cold, extracted) and +0.45 dB (low-power, ff_cold,
-* schematic) in single runs. Width 20.4 um for 3.9 ohm at 1.65 um long.
-* The pfets sit in their own n-well on the decoupling node with
-* their gates on vss, so vss touches no substrate tap in this block. An nfet
-* decoupling on the buffer's substrate put its channel's depletion
+* The tank returns to vdd, so vdd must be an AC ground inside the IP. Three
+* rows of pfet gate, each 20 fingers of 20 x 2 um, sit under six MIM units,
+* all behind a 3.9 ohm damping resistor. Without it the decoupling and 1.5 nH
+* of package ring near 0.8 GHz, and the bounce on M1's source gives the input
+* a negative real part (mu below -1). The resistor's real part also moves S21
+* with the package, down at the slow corners and up at the fast ones; 3.9 ohm
+* centres the two ends, -0.45 dB (high-gain, ss_cold, extracted) and +0.45 dB
+* (low-power, ff_cold, schematic) in single runs. Width 20.4 um for 3.9 ohm
+* at 1.65 um long. The pfets sit in their own n-well on the decoupling node
+* with their gates on vss, so vss touches no substrate tap in this block. An
+* nfet decoupling on the buffer's substrate put its channel's depletion
 * capacitance, several pF, from vss to vssb. The kit's models carry no gate
 * tunnelling (igcmod = 0), so no run shows the gates' leakage.
 XRdamp vdd decoupling sky130_fd_pr__res_generic_po w=20.4 l=1.65
-XMdec1 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec2 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec3 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec4 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec5 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec6 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec7 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec8 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec9 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec10 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec11 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMdec12 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=100 l=2 nf=20
-+ ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMdec1 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=400 l=2 nf=20
++ ad=58 as=63.8 pd=405.8 ps=446.38
+XMdec2 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=400 l=2 nf=20
++ ad=58 as=63.8 pd=405.8 ps=446.38
+XMdec3 decoupling vss decoupling decoupling sky130_fd_pr__pfet_01v8 w=400 l=2 nf=20
++ ad=58 as=63.8 pd=405.8 ps=446.38
 XCdec1 decoupling vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XCdec2 decoupling vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XCdec3 decoupling vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21

@@ -17,15 +17,15 @@ DEVICES = {
     "buffer_rcas": ("sky130_fd_pr__res_high_po_0p35", {"l": 10.5, "guard": 0}),
     "buffer_ccas": ("sky130_fd_pr__cap_mim_m3_1", {"w": 22.4, "l": 22.4}),
     "buffer_cout": ("sky130_fd_pr__cap_mim_m3_1", {"w": 23.65, "l": 23.65, "nx": 2, "ny": 2}),
-    "buffer_decap": ("sky130_fd_pr__pfet_01v8", {"w": 5.0, "l": 2.0, "nf": 20, **GUARD}),
-    "buffer_decap_stacked": ("sky130_fd_pr__pfet_01v8", {"w": 5.0, "l": 2.0, "nf": 20, "guard": 1}),
+    "buffer_decap": ("sky130_fd_pr__pfet_01v8", {"w": 20.0, "l": 2.0, "nf": 20, **GUARD}),
+    "buffer_decap_stacked": ("sky130_fd_pr__pfet_01v8", {"w": 20.0, "l": 2.0, "nf": 20, "guard": 1}),
     "buffer_decap_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 21.0, "l": 21.0, "nx": 2, "ny": 3}),
     "buffer_damp": ("sky130_fd_pr__res_generic_po", {"w": 20.4, "l": 1.65, "guard": 0}),
     "buffer_rgate": ("sky130_fd_pr__res_generic_po", {"w": 4.0, "l": 1.65, "guard": 0}),
 }
 
 SINK_ROWS = 5
-DECAP_ROWS = 12
+DECAP_ROWS = 3
 ROW_GAP = 1.2
 
 # left channel: one met3 column a net
@@ -35,7 +35,11 @@ COLUMN_PITCH = 1.1
 COLUMN_START = -1.5
 
 # met2 bands in a row, above the diffusion's lower edge
-BANDS = {2.5: ((0.465, 1.115), (1.385, 2.035)), 5.0: ((0.5, 1.5), (3.5, 4.5))}
+BANDS = {
+    2.5: ((0.465, 1.115), (1.385, 2.035)),
+    5.0: ((0.5, 1.5), (3.5, 4.5)),
+    20.0: ((0.5, 2.0), (18.0, 19.5)),
+}
 GATE_STRAP = (0.145, 0.485)
 
 # capm keeps 1.34 um from any met3 that is not its own plate
@@ -204,10 +208,11 @@ def draw(folder):
     for name, (even, odd), gate_net, ring_net in plan:
         cell = devices[name]
         bottom = cell.bounding_box()[0][1]
-        row = row_of(block, devices, name, 0, y - bottom, 5.0)
+        width = DEVICES[name][1]["w"]
+        row = row_of(block, devices, name, 0, y - bottom, width)
         rows[name] = row
         nets = [even if i % 2 == 0 else odd for i in range(len(row.strips))]
-        low, high = BANDS[5.0]
+        low, high = BANDS[width]
         for net, band in ((even, low), (odd, high)):
             bar = strip_bar(block, row, nets, net, band, row.diff[1], column_x(net)[0])
             wiring.reach(block, net, bar[1], bar[3])
@@ -278,7 +283,7 @@ def draw(folder):
     source_bar = rect(block, "met4", contacts[0][0], bottom_edge - 1.3, contacts[-1][2], bottom_edge - 0.5)
     # source: from the cascode's upper bar, right to a stack beside the MIMs
     cascode = rows["buffer_cascode"]
-    _, high = BANDS[5.0]
+    _, high = BANDS[DEVICES["buffer_cascode"][1]["w"]]
     band = (cascode.diff[1] + high[0], cascode.diff[1] + high[1])
     stack_x = right + 0.5
     rect(block, "met2", cascode.strips[0][0], band[0], stack_x + 1.0, band[1])
@@ -347,17 +352,20 @@ def draw(folder):
     decap_x = local_dec[1] + 1.0 - devices["buffer_decap"].bounding_box()[0][0]
     taps = shapes(devices["buffer_decap"], "tap")
     decap_pitch = round(max(b[1] for b in taps) - min(b[1] for b in taps), 3)
+    decap_width = DEVICES["buffer_decap"][1]["w"]
     decap_rows = []
     for index in range(DECAP_ROWS):
         name = "buffer_decap" if index == 0 else "buffer_decap_stacked"
         place(block, devices[name], decap_x, index * decap_pitch)
-        decap_rows.append(GateRow(devices[name], (decap_x, index * decap_pitch), 5.0))
+        decap_rows.append(GateRow(devices[name], (decap_x, index * decap_pitch), decap_width))
     spans = {"vss": [], "decoupling": []}
     for row in decap_rows:
         nets = ["decoupling"] * len(row.strips)
-        bar = strip_bar(block, row, nets, "decoupling", (1.8, 3.2), row.diff[1], local_dec[0])
-        via(block, "via2", local_dec[0], bar[1], local_dec[1], bar[3])
-        spans["decoupling"] += [bar[1], bar[3]]
+        # a bar at each end of the strips
+        for band in BANDS[decap_width]:
+            bar = strip_bar(block, row, nets, "decoupling", band, row.diff[1], local_dec[0])
+            via(block, "via2", local_dec[0], bar[1], local_dec[1], bar[3])
+            spans["decoupling"] += [bar[1], bar[3]]
         for low_strap, high_strap in decap_straps(block, row, local_vss[0]):
             via(block, "via2", local_vss[0], low_strap, local_vss[1], high_strap)
             spans["vss"] += [low_strap, high_strap]
@@ -370,12 +378,12 @@ def draw(folder):
     via(block, "via2", local_dec[0], ring[1] - 0.75, local_dec[1], ring[1] - 0.2)
     spans["decoupling"] += [ring[1] - 0.75]
 
-    # MIM array over the rows
+    # MIM array over the rows, centred on them
     mim = devices["buffer_decap_mim"]
-    (_, my0), _ = mim.bounding_box()
     mim_capm = shapes(mim, "capm")
     mim_x = local_dec[1] + CAPM_CLEAR + 0.5 - min(b[0] for b in mim_capm)
-    mim_y = decap_rows[0].bounds[1] + 2.0 - my0
+    rows_middle = (decap_rows[0].bounds[1] + decap_rows[-1].bounds[3]) / 2
+    mim_y = rows_middle - (min(b[1] for b in mim_capm) + max(b[3] for b in mim_capm)) / 2
     place(block, mim, mim_x, mim_y)
     mim_met4 = shapes(mim, "met4", (mim_x, mim_y))
     mim_contacts = sorted((b for b in mim_met4 if b[2] - b[0] < 0.6 and b[3] - b[1] > 20), key=lambda b: b[0])
