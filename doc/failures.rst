@@ -93,6 +93,31 @@ CI over its 30-minute aim
    solver, which gave the same waveform to 10 pV in a 60 ns run and took 17%
    less time. The next clean CI run took 1305 s.
 
+CI over its time limit with the buffer drawn
+   The clean CI run of commit 3a2ab24 took 6737 s, and the landing run of
+   commit 01318d1 did not finish within CI's 7200 s. Nearly all of it was
+   transient work on the extracted core. Each wake run took 23 to 30 minutes,
+   each hg_edge and supply run about 24, and the model's two-tone run of the
+   follower 10 minutes a corner, in the rows and again in the model's planted
+   fault. A profile of 40 ns of wake_hg at tt spent 73% of its time loading
+   devices, and 240 of the core's roughly 1300 extracted transistors were the
+   buffer's decoupling fingers. Each wake run is 650 ns at a 10 ps step, and
+   the supply run waited 20 us in power-down twice with the clock running. The
+   fixes are device bypass in every transient (about a third less time), the
+   decoupling drawn as 60 fingers of 20 um in place of 240 of 5 um with the
+   same gate area, and power-down current read 3 to 5 us after each change
+   (0.0170 against 0.0168 uA at ff, 85 C, with the same slope). With bypass,
+   single runs moved the high-gain wake-up at tt from 160.2 to 162.9 ns, the
+   low-power wake-up at ss_cold from 233.3 to 232.4 ns and the hg edge at
+   ss_hot from 108.7 to 109.9 ns, and the end-of-run levels by at most 0.012
+   dB. The follower's tones now run over one beat period at 8 ps (IP3 0.03 dB
+   away at tt). The drawn blocks, the stand-in and the antenna check run on
+   two cores beside the whole amplifier. A 20 ps step was tried and dropped.
+   wake_hg at tt stopped with "timestep too small" at the clock edge at 98.75
+   ns, which lies half-way between 20 ps steps, with the package coils or 0 V
+   sources in their place and with Gear integration alike. At 15 ps the
+   end-of-run level moved by 0.06 dB.
+
 Reference switch out of drive in the wide-swing mirror
    The first wide-swing mirror kept the nfet_01v8 reference switch (W/L = 80,
    L = 0.5 um). At ss, -40 C its source sat at vbn (0.77 V) with only 0.85 V
