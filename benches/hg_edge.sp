@@ -54,6 +54,9 @@ Xdut rfin rfout iref pd hg clk vdd vddb 0 0 siewake
 * ngspice, so only the kit's own cell names are given, and the post script
 * refuses a run whose release does not come at the first gated edge.
 .ic v(xdut.xctrl.byp_q)={vdd}
+* byp itself too: at tt from low-power the transient's first op needed true
+* gmin stepping and left byp at 0.88 V behind a set byp_q.
+.ic v(xdut.byp)={vdd}
 .ic v(xdut.xctrl.xrelease_sync_0.a_1108_47#)={vdd}
 .ic v(xdut.xctrl.xrelease_sync_0.a_1283_21#)=0
 .ic v(xdut.xctrl.xrelease_sync_1.a_1108_47#)={vdd}

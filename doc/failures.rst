@@ -323,6 +323,18 @@ hg_edge's final operating point at ss_hot
    it starts afresh from them, and that operating point runs on the Sparse
    solver, where Newton keeps them.
 
+hg_edge's starting state at tt with device bypass
+   In the clean CI run of commit 7567929, the first with device bypass in
+   the transients, hg_edge from low-power to high-gain at tt gave no value.
+   The transient's first operating point failed dynamic gmin stepping and
+   ended by true gmin stepping with byp at 0.88 V behind a set byp_q and
+   M1's gate at 2 mV, and the post script, which refuses a run that does not
+   start with byp set, stopped. The same run on that commit alone with
+   signoff sim gave the same. byp itself now has an .ic at vdd beside
+   byp_q's; the same run then converged by dynamic gmin stepping with the
+   gate at 0.641 V, and read 61.9 ns of settling and a -0.115 dB gap
+   (signoff sim, tt, hg_rising = 1, no mismatch).
+
 Wake bench's final operating point at ss_cold
    In a clean CI run the wake_hg bench at ss_cold found byp set at the awake
    operating point that gives its final level, so its three rows gave no
