@@ -30,7 +30,10 @@ Rl rfout 0 50
 
 Xdut rfin rfout iref pd hg clk vdd vddb 0 0 siewake
 
-.options klu bypass=1
+* No device bypass here. The transient's first operating point needs true
+* gmin stepping at tt and ff_cold, and with bypass it then stopped on a false
+* solution, with pd, hg and clk near 0.85 V and M1 off.
+.options klu
 
 * awake operating point of the new mode, for the final AC run
 * The mode registers' hints follow hg_rising, so they take braces, which
@@ -54,9 +57,6 @@ Xdut rfin rfout iref pd hg clk vdd vddb 0 0 siewake
 * ngspice, so only the kit's own cell names are given, and the post script
 * refuses a run whose release does not come at the first gated edge.
 .ic v(xdut.xctrl.byp_q)={vdd}
-* byp itself too: at tt from low-power the transient's first op needed true
-* gmin stepping and left byp at 0.88 V behind a set byp_q.
-.ic v(xdut.byp)={vdd}
 .ic v(xdut.xctrl.xrelease_sync_0.a_1108_47#)={vdd}
 .ic v(xdut.xctrl.xrelease_sync_0.a_1283_21#)=0
 .ic v(xdut.xctrl.xrelease_sync_1.a_1108_47#)={vdd}

@@ -323,17 +323,24 @@ hg_edge's final operating point at ss_hot
    it starts afresh from them, and that operating point runs on the Sparse
    solver, where Newton keeps them.
 
-hg_edge's starting state at tt with device bypass
-   In the clean CI run of commit 7567929, the first with device bypass in
-   the transients, hg_edge from low-power to high-gain at tt gave no value.
-   The transient's first operating point failed dynamic gmin stepping and
-   ended by true gmin stepping with byp at 0.88 V behind a set byp_q and
-   M1's gate at 2 mV, and the post script, which refuses a run that does not
-   start with byp set, stopped. The same run on that commit alone with
-   signoff sim gave the same. byp itself now has an .ic at vdd beside
-   byp_q's; the same run then converged by dynamic gmin stepping with the
-   gate at 0.641 V, and read 61.9 ns of settling and a -0.115 dB gap
-   (signoff sim, tt, hg_rising = 1, no mismatch).
+hg_edge's first operating point with device bypass
+   In the clean CI runs of commits 7567929 and eb1eda9, the first with
+   device bypass in the transients, one hg_edge run gave no value each
+   (low-power to high-gain at tt, and the other way at ff_cold). In both the
+   transient's first operating point failed dynamic gmin stepping, and the
+   true gmin stepping that followed ended on a false solution: an operating
+   point alone of the tt deck read pd, hg and clk at 0.85 V with their
+   drivers' inputs at 0 V, byp at 0.88 V and M1's gate at 2 mV. Without
+   bypass the same deck needs the same true gmin stepping and ends on the
+   right point (pins at 0 V, gate at 0.641 V). An .ic on byp, tried first,
+   mended the tt run and not the ff_cold one, and hints that agree with the
+   .ic lines until the transient ends did not stop the gmin stepping. hg_edge
+   now runs without bypass. Alone on commit 7567929, the two runs then read
+   60.67 ns and -0.091 dB (tt, to high-gain) and 26.77 ns and -0.130 dB
+   (ff_cold, to low-power), the figures of the clean CI run of commit
+   3a2ab24, and took 11.1 and 10.5 minutes. The wake and supply benches keep
+   bypass: in both CI runs their first operating points needed at most
+   dynamic gmin stepping, and their post scripts check the sequencer's state.
 
 Wake bench's final operating point at ss_cold
    In a clean CI run the wake_hg bench at ss_cold found byp set at the awake
