@@ -335,10 +335,11 @@ hg_edge's first operating point with device bypass
    right point (pins at 0 V, gate at 0.641 V). An .ic on byp, tried first,
    mended the tt run and not the ff_cold one, and hints that agree with the
    .ic lines until the transient ends did not stop the gmin stepping. hg_edge
-   now runs without bypass. Alone on commit 7567929, the two runs then read
-   60.67 ns and -0.091 dB (tt, to high-gain) and 26.77 ns and -0.130 dB
-   (ff_cold, to low-power), the figures of the clean CI run of commit
-   3a2ab24, and took 11.1 and 10.5 minutes. The wake and supply benches keep
+   now runs without bypass. With this deck (signoff sim, no mismatch, about
+   four runs on the machine) the two runs read 60.67 ns and -0.091 dB (tt,
+   to high-gain) and 26.77 ns and -0.130 dB (ff_cold, to low-power), the
+   figures of the clean CI run of commit 3a2ab24, and took 11.1 and 10.5
+   minutes. The wake and supply benches keep
    bypass: in both CI runs their first operating points needed at most
    dynamic gmin stepping, and their post scripts check the sequencer's state.
 
