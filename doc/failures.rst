@@ -117,6 +117,9 @@ CI over its time limit with the buffer drawn
    ns, which lies half-way between 20 ps steps, with the package coils or 0 V
    sources in their place and with Gear integration alike. At 15 ps the
    end-of-run level moved by 0.06 dB.
+   The first clean run with these fixes (commit e9165b9) took 3263 s and
+   met every row, but .ci/run then stopped on its own exit status, which was
+   set only when a sign-off failed. It now starts at 0.
 
 Reference switch out of drive in the wide-swing mirror
    The first wide-swing mirror kept the nfet_01v8 reference switch (W/L = 80,
