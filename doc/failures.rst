@@ -119,7 +119,11 @@ CI over its time limit with the buffer drawn
    end-of-run level moved by 0.06 dB.
    The first clean run with these fixes (commit e9165b9) took 3263 s and
    met every row, but .ci/run then stopped on its own exit status, which was
-   set only when a sign-off failed. It now starts at 0.
+   set only when a sign-off failed. It now starts at 0, and the clean run of
+   commit a0b92bb took 2963 s and ended with exit 0. That is still about
+   twice the half-hour aim. siewake's rows take 2568 s of it. By the file
+   times of its run folders each wake run took 11 to 14 minutes and each of
+   the ten hg_edge runs about 7, with six runs at a time.
 
 Reference switch out of drive in the wide-swing mirror
    The first wide-swing mirror kept the nfet_01v8 reference switch (W/L = 80,
