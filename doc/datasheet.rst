@@ -376,8 +376,9 @@ The power-down current leaves out the junction leakage of the sequencer's
 cells, whose kit netlists carry no junction areas, and the clock buffers that
 the flow adds. It is the mean supply current over 1 us windows 3 to 5 us
 after each change in power-down (its entry, then hg falling), with the clock
-running. At about 0.01 uA the windows of one run differ by up to 0.017 uA,
-so the order of the corners means nothing.
+running. At about 0.01 uA the windows of one run differ by up to 0.017 uA
+(supply bench, CI run of a0b92bb, extracted core), so the order of the
+corners means nothing.
 
 The same CI run also simulated sp_hg, sp_lp and supply with every block from
 its schematic, which carries the drawn diffusion-length stress that the

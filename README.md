@@ -117,8 +117,7 @@ Known limits of these figures:
 - Mismatch moves M1's current by about 10% (one sigma), more than the corners do. S21 with mismatch is held at every corner.
 - S21 with the package moves by up to 0.45 dB against the ideal supply (CI run of a0b92bb), down at the slow corners on the extracted core (-0.44 dB at ss_cold) and up at the fast corners on the schematics (0.45 dB at ff_cold), so the 0.5 dB row has about 0.05 dB of margin at both ends; the 3.9 ohm damping resistor centres the two, and moves both ends the same way, so it does not narrow the spread, whose cause has not been found (doc/failures.rst).
 - The package rows put 1 nH on vdd and 0.5 nH on each of vss and vssb. vddb has no package wire in any run and no decoupling to vssb inside the IP, and must stay within 0.2 V above vdd in power-down.
-- The power-down current leaves out the junction leakage of the sequencer's standard cells, whose kit netlists carry no junction areas, and the clock buffers that the flow adds.
-- The power-down current is the mean supply current over 1 us windows 3 to 5 us after each change in power-down (its entry, then hg falling), with the clock running. At about 0.01 uA the windows of one run differ by up to 0.017 uA, so the order of the corners (tt above ff_hot in the CI run of a0b92bb) means nothing. The row is 1 uA.
+- The power-down current leaves out the junction leakage of the sequencer's standard cells, whose kit netlists carry no junction areas, and the clock buffers that the flow adds. It is the mean over 1 us windows with the clock running, which in the CI run of a0b92bb differ by up to 0.017 uA within one run, so the order of the corners (tt above ff_hot) means nothing against the 1 uA row (doc/datasheet.rst).
 
 signoff/pending lists what stays open, with its reasons, and doc/datasheet.rst states every figure with its source.
 
