@@ -57,7 +57,8 @@ Ports
      -
    * - pd
      - logic input
-     - power-down, high is off, asynchronous
+     - power-down, high is off, asynchronous; hold high while the supplies
+       ramp
      - 20.3 fF
    * - hg
      - logic input
@@ -86,11 +87,13 @@ Ports
 
 The pin capacitances are charge over swing with 0.2 ns edges through 100 ohm,
 at tt, from benches/pins.sp (``signoff sim benches/records.toml pins --corner
-tt --samples 0`` on commit 3a2ab24, the pins run of ``make records``). vss and vssb must reach the
-board through separate bond wires. On one wire the buffer's return current
-feeds the output back into the input, which raised S21 by 0.96 dB at ff_cold
-with 0.5 nH (``signoff sim signoff/siewake.toml sp_hg --corner ff_cold
---schematic -D wires=schematic`` on commit 33cdfb3, before vssb existed).
+tt --samples 0`` on commit 3a2ab24, the pins run of ``make records``). They
+leave out the layout parasitics of the sequencer's standard cells, whose kit
+netlists the bench simulates, so each logic pin loads more on silicon. vss and
+vssb must reach the board through separate bond wires. On one wire the
+buffer's return current feeds the output back into the input, which raised
+S21 by 0.96 dB at ff_cold with 0.5 nH
+(``signoff sim signoff/siewake.toml sp_hg --corner ff_cold --schematic -D wires=schematic`` on commit 33cdfb3, before vssb existed).
 
 Operating modes
 ---------------
@@ -105,7 +108,9 @@ Operating modes
    * - Power-down
      - pd high
      - The clock stops at one and2_1, iref is opened, the bias nodes are
-       clamped and the buffer's header is off.
+       clamped and the buffer's header is off. Hold pd high until vdd has
+       settled. The wake-up time holds from a pd edge. With pd low through
+       the ramp, the bias settles through its filter over microseconds.
    * - Wake-up
      - pd falls
      - The bias filter is bypassed while iref charges the bias net. The

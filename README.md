@@ -35,7 +35,7 @@ clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, 
 | rfin | input | RF input from a 50 ohm source, DC-blocked inside | matched to 50 ohm |
 | rfout | output | buffer output, AC-coupled, into a 50 ohm load | |
 | iref | input | 50 uA reference current (40 to 60 uA accepted) sunk into the mirror at about 0.6 to 0.8 V, opened in power-down | |
-| pd | input | power-down, high is off, asynchronous | 20.3 fF |
+| pd | input | power-down, high is off, asynchronous; hold high while the supplies ramp | 20.3 fF |
 | hg | input | mode, high is high-gain, low is low-power, followed with no clock | 7.8 fF |
 | clk | input | 32 MHz reference clock of the sequencer | 1.1 fF |
 | vdd | supply | stage, mirror, bank, decoupling and logic, 1.62 to 1.98 V | |
@@ -43,7 +43,7 @@ clk, pd, hg --> lna_ctrl (en, en_b, byp, mode, mode_b) --> stage, bank, mirror, 
 | vss | ground | stage, bank, mirror, decoupling and logic | |
 | vssb | ground | buffer alone, bonded on its own so that the output's return current stays off the input's ground | |
 
-The pin capacitances are charge over swing at tt, from benches/pins.sp (`signoff sim benches/records.toml pins --corner tt --samples 0` on commit 3a2ab24, the pins run of `make records`). doc/datasheet.rst is the IP's datasheet, with the sequencing, every figure's source and run, the areas and the main curves, and doc/architecture.rst describes the design.
+The pin capacitances are charge over swing at tt, from benches/pins.sp (`signoff sim benches/records.toml pins --corner tt --samples 0` on commit 3a2ab24, the pins run of `make records`). They leave out the layout parasitics of the sequencer's standard cells, whose kit netlists the bench simulates, so each logic pin loads more on silicon. doc/datasheet.rst is the IP's datasheet, with the sequencing, every figure's source and run, the areas and the main curves, and doc/architecture.rst describes the design.
 
 ## Results
 
