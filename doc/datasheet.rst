@@ -89,11 +89,11 @@ The pin capacitances are charge over swing with 0.2 ns edges through 100 ohm,
 at tt, from benches/pins.sp (``signoff sim benches/records.toml pins --corner
 tt --samples 0`` on commit 3a2ab24, the pins run of ``make records``). They
 leave out the layout parasitics of the sequencer's standard cells, whose kit
-netlists the bench simulates, so each logic pin loads more on silicon. vss and
-vssb must reach the board through separate bond wires. On one wire the
-buffer's return current feeds the output back into the input, which raised
-S21 by 0.96 dB at ff_cold with 0.5 nH
-(``signoff sim signoff/siewake.toml sp_hg --corner ff_cold --schematic -D wires=schematic`` on commit 33cdfb3, before vssb existed).
+netlists the bench simulates, so each logic pin loads more on silicon. vss and vssb must reach the
+board through separate bond wires. On one wire the buffer's return current
+feeds the output back into the input, which raised S21 by 0.96 dB at ff_cold
+with 0.5 nH (``signoff sim signoff/siewake.toml sp_hg --corner ff_cold
+--schematic -D wires=schematic`` on commit 33cdfb3, before vssb existed).
 
 Operating modes
 ---------------
